@@ -4,6 +4,7 @@ MDAC supply rejection in hold
 
 .include $ROOT/spice/mdac.spice
 .include $ROOT/spice/switch_drivers.spice
+.include $ROOT/spice/sub_adc.spice
 
 .param th=125n per={2*th} edge=1n qd=0.8n ripple=20m
 .param warm={8*per}
@@ -74,11 +75,10 @@ xmdac vdd 0 vinp vinn vrefp vrefn vcm outp outn iota phe phe_b pho pho_b
 + en_in en_in_b en_flip en_flip_b en_cso en_cso_b en_tsv en_tsv_b en_tsx en_tsx_b en_xv en_xv_b
 + en_short en_short_b en_pos en_pos_b en_zero en_zero_b en_neg en_neg_b mdac
 
-* Sub-ADC load, standing in for two comparators: the gates of their input pairs, two per output
-xload_p1 0 outp 0 0 sky130_fd_pr__nfet_01v8 l=0.5 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xload_p2 0 outp 0 0 sky130_fd_pr__nfet_01v8 l=0.5 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xload_n1 0 outn 0 0 sky130_fd_pr__nfet_01v8 l=0.5 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xload_n2 0 outn 0 0 sky130_fd_pr__nfet_01v8 l=0.5 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Sub-ADC, clocked as in the converter, with the sequencer's input buffers on its decisions
+xsub_adc vdd 0 clk phe phoe_b outp outn vrefp vrefn hi hi_b lo lo_b sub_adc
+xhi_in hi 0 0 vdd vdd hi_seq sky130_fd_sc_hd__buf_1
+xlo_in lo 0 0 vdd vdd lo_seq sky130_fd_sc_hd__buf_1
 
 .save v(outp) v(outn) v(vdd)
 

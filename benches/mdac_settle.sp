@@ -1,12 +1,16 @@
-MDAC amplify settling, fast mode
+MDAC amplify settling and the residue that is kept, with the real sub-ADC
 * one simulation thread, so that parallel runs share the cores without contention
 .option num_threads=1
 
 .include $ROOT/spice/mdac.spice
 .include $ROOT/spice/switch_drivers.spice
+.include $ROOT/spice/sub_adc.spice
 
-.param th=125n per={2*th} edge=1n qd=0.8n hold=625n
-.param warm={8*per} conv={3*th+hold}
+.param speed=1
+.param th={speed*125n + (1-speed)*500n} per={2*th} edge=1n qd=0.8n
+* Fast mode holds the amplify phase for 625 ns, so that the residue has a final value to settle to.
+.param hold={speed*625n + (1-speed)*th}
+.param warm={8*per} conv={5*th+hold}
 .param c1={warm} c2={warm+conv} c3={warm+2*conv}
 .param ta={3*th+edge/2}
 
@@ -33,7 +37,9 @@ xdecouple_c3 vcm 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xdecouple_c4 vcm 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 ibias 0 ibias 10u
 rbias ibias 0 10meg
-xbias vdd 0 ibias vdd iota bias_mirror
+vspeed speed_source 0 {speed*vdd}
+rspeed speed_source speed 50
+xbias vdd 0 ibias speed iota bias_mirror
 
 * Input, stepped 20 ns before each conversion
 vinp_source inp_source 0 pwl(0 0.9 {c1-20n} 0.9 {c1-19n} 0.985 {c2-20n} 0.985
@@ -44,8 +50,9 @@ rinp inp_source vinp 1k
 rinn inn_source vinn 1k
 
 * Clock through 50 Ohm: one regular conversion of sixteen phases with zero input, which brings
-* the stage from its operating point into normal operation, then for each step P0, P1, P2 and an
-* amplify phase P3 held for 625 ns.
+* the stage from its operating point into normal operation, then for each step P0, P1, P2, an
+* amplify phase P3 (held for 625 ns in fast mode), the resampling phase P4 that keeps its residue
+* on Cs, and an idle odd phase P5.
 vclk_source clk_source 0 pwl(0 0 {edge} {vdd} {th} {vdd} {th+edge} 0
 + {per} 0 {per+edge} {vdd} {per+th} {vdd} {per+th+edge} 0
 + {2*per} 0 {2*per+edge} {vdd} {2*per+th} {vdd} {2*per+th+edge} 0
@@ -55,25 +62,27 @@ vclk_source clk_source 0 pwl(0 0 {edge} {vdd} {th} {vdd} {th+edge} 0
 + {6*per} 0 {6*per+edge} {vdd} {6*per+th} {vdd} {6*per+th+edge} 0
 + {7*per} 0 {7*per+edge} {vdd} {7*per+th} {vdd} {7*per+th+edge} 0
 + {warm} 0 {warm+edge} {vdd} {warm+th} {vdd} {warm+th+edge} 0
-+ {warm+2*th} 0 {warm+2*th+edge} {vdd} {warm+3*th} {vdd} {warm+3*th+edge} 0 {warm+conv} 0) r={warm}
++ {warm+2*th} 0 {warm+2*th+edge} {vdd} {warm+3*th} {vdd} {warm+3*th+edge} 0
++ {warm+3*th+hold} 0 {warm+3*th+hold+edge} {vdd} {warm+4*th+hold} {vdd} {warm+4*th+hold+edge} 0
++ {warm+conv} 0) r={warm}
 rclk clk_source clk 50
 xphases vdd 0 clk phe phe_b pho pho_b phee phee_b phoe phoe_b phase_generator
 
 * Qualifiers 0.8 ns after their clock edges, the sequencer's clock-to-output. q_samp is high in
 * P0 and P1. q_amp and the reference selection change on falling edges, from the one that starts
-* P3 to the one that starts the next P1.
+* P3 to the one that starts P5.
 vq_samp q_samp_drive 0 pwl(0 {vdd} {2*th+qd} {vdd} {2*th+qd+edge} 0
 + {c1+qd} 0 {c1+qd+edge} {vdd} {c1+2*th+qd} {vdd} {c1+2*th+qd+edge} 0
 + {c2+qd} 0 {c2+qd+edge} {vdd} {c2+2*th+qd} {vdd} {c2+2*th+qd+edge} 0
 + {c3+qd} 0 {c3+qd+edge} {vdd} {c3+2*th+qd} {vdd} {c3+2*th+qd+edge} 0)
 vq_amp q_amp_drive 0 pwl(0 0 {3*th+qd} 0 {3*th+qd+edge} {vdd} {c1+th+qd} {vdd} {c1+th+qd+edge} 0
-+ {c1+3*th+qd} 0 {c1+3*th+qd+edge} {vdd} {c2+th+qd} {vdd} {c2+th+qd+edge} 0
-+ {c2+3*th+qd} 0 {c2+3*th+qd+edge} {vdd} {c3+th+qd} {vdd} {c3+th+qd+edge} 0
-+ {c3+3*th+qd} 0 {c3+3*th+qd+edge} {vdd})
-vsel_pos sel_pos_drive 0 pwl(0 0 {c1+3*th+qd} 0 {c1+3*th+qd+edge} {vdd} {c2+th+qd} {vdd} {c2+th+qd+edge} 0)
-vsel_neg sel_neg_drive 0 pwl(0 0 {c2+3*th+qd} 0 {c2+3*th+qd+edge} {vdd} {c3+th+qd} {vdd} {c3+th+qd+edge} 0)
++ {c1+3*th+qd} 0 {c1+3*th+qd+edge} {vdd} {c1+4*th+hold+qd} {vdd} {c1+4*th+hold+qd+edge} 0
++ {c2+3*th+qd} 0 {c2+3*th+qd+edge} {vdd} {c2+4*th+hold+qd} {vdd} {c2+4*th+hold+qd+edge} 0
++ {c3+3*th+qd} 0 {c3+3*th+qd+edge} {vdd} {c3+4*th+hold+qd} {vdd} {c3+4*th+hold+qd+edge} 0)
+vsel_pos sel_pos_drive 0 pwl(0 0 {c1+3*th+qd} 0 {c1+3*th+qd+edge} {vdd} {c1+4*th+hold+qd} {vdd} {c1+4*th+hold+qd+edge} 0)
+vsel_neg sel_neg_drive 0 pwl(0 0 {c2+3*th+qd} 0 {c2+3*th+qd+edge} {vdd} {c2+4*th+hold+qd} {vdd} {c2+4*th+hold+qd+edge} 0)
 vsel_zero sel_zero_drive 0 pwl(0 0 {3*th+qd} 0 {3*th+qd+edge} {vdd} {c1+th+qd} {vdd} {c1+th+qd+edge} 0
-+ {c3+3*th+qd} 0 {c3+3*th+qd+edge} {vdd})
++ {c3+3*th+qd} 0 {c3+3*th+qd+edge} {vdd} {c3+4*th+hold+qd} {vdd} {c3+4*th+hold+qd+edge} 0)
 xbuf_q_samp q_samp_drive 0 0 vdd vdd q_samp sky130_fd_sc_hd__buf_2
 xbuf_q_amp q_amp_drive 0 0 vdd vdd q_amp sky130_fd_sc_hd__buf_2
 xbuf_sel_pos sel_pos_drive 0 0 vdd vdd sel_pos sky130_fd_sc_hd__buf_2
@@ -89,13 +98,12 @@ xmdac vdd 0 vinp vinn vrefp vrefn vcm outp outn iota phe phe_b pho pho_b
 + en_in en_in_b en_flip en_flip_b en_cso en_cso_b en_tsv en_tsv_b en_tsx en_tsx_b en_xv en_xv_b
 + en_short en_short_b en_pos en_pos_b en_zero en_zero_b en_neg en_neg_b mdac
 
-* Sub-ADC load, standing in for two comparators: the gates of their input pairs, two per output
-xload_p1 0 outp 0 0 sky130_fd_pr__nfet_01v8 l=0.5 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xload_p2 0 outp 0 0 sky130_fd_pr__nfet_01v8 l=0.5 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xload_n1 0 outn 0 0 sky130_fd_pr__nfet_01v8 l=0.5 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xload_n2 0 outn 0 0 sky130_fd_pr__nfet_01v8 l=0.5 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Sub-ADC, clocked as in the converter, with the sequencer's input buffers on its decisions
+xsub_adc vdd 0 clk phe phoe_b outp outn vrefp vrefn hi hi_b lo lo_b sub_adc
+xhi_in hi 0 0 vdd vdd hi_seq sky130_fd_sc_hd__buf_1
+xlo_in lo 0 0 vdd vdd lo_seq sky130_fd_sc_hd__buf_1
 
-.save v(outp) v(outn)
+.save v(outp) v(outn) v(vrefp) v(vrefn)
 .tran 0.5n {c3+conv}
 
 * Residue 80 ns into each amplify phase and at its end. Each step's error is
@@ -124,4 +132,21 @@ xload_n2 0 outn 0 0 sky130_fd_pr__nfet_01v8 l=0.5 w=4 ad=1.16 as=1.16 pd=8.58 ps
 .meas tran cm_high_zero max par('(v(outp)+v(outn))/2') from={c3+ta} to={c3+ta+th}
 .meas tran cm_low_zero min par('(v(outp)+v(outn))/2') from={c3+ta} to={c3+ta+th}
 .meas tran cm_excursion_mv param='1000*max(max(max(cm_high_neg,cm_high_pos),cm_high_zero)-0.9,0.9-min(min(cm_low_neg,cm_low_pos),cm_low_zero))'
+
+* Residue kept on Cs at the end of the resampling phase P4, against 2 Vo - d Vref, where Vo is the
+* held output at the end of P2 and Vref the reference at the macro's pins. The comparators fire
+* at the edge that ends P3, so their kickback is counted.
+.param tp2={2*th+th-2n} tp4={3*th+hold+th-2n}
+.meas tran held_neg find par('v(outp)-v(outn)') at={c1+tp2}
+.meas tran held_pos find par('v(outp)-v(outn)') at={c2+tp2}
+.meas tran held_zero find par('v(outp)-v(outn)') at={c3+tp2}
+.meas tran kept_neg find par('v(outp)-v(outn)') at={c1+tp4}
+.meas tran kept_pos find par('v(outp)-v(outn)') at={c2+tp4}
+.meas tran kept_zero find par('v(outp)-v(outn)') at={c3+tp4}
+.meas tran vref_neg find par('v(vrefp)-v(vrefn)') at={c1+tp4}
+.meas tran vref_pos find par('v(vrefp)-v(vrefn)') at={c2+tp4}
+.meas tran kept_neg_pct param='100*abs(kept_neg-(2*held_neg-vref_neg))/abs(2*held_neg-vref_neg)'
+.meas tran kept_pos_pct param='100*abs(kept_pos-(2*held_pos+vref_pos))/abs(2*held_pos+vref_pos)'
+.meas tran kept_zero_pct param='100*abs(kept_zero-2*held_zero)/abs(2*held_zero)'
+.meas tran kept_error_pct param='max(max(kept_pos_pct,kept_neg_pct),kept_zero_pct)'
 .end

@@ -2,6 +2,8 @@ OTA loop gain in the MDAC's hold and amplify configurations, quiescent and fully
 * one simulation thread, so that parallel runs share the cores without contention
 .option num_threads=1
 
+.include $ROOT/spice/sub_adc.spice
+
 .param vicm=0.9
 .param boost_drive=0.2
 
@@ -16,6 +18,10 @@ vicm_src icm_src 0 {vicm}
 * references as AC ground for the amplify phase, through their 100 Ohm
 vref ref_src 0 0.9
 rref ref_src ref 100
+vrefp_src refp_src 0 1.3
+rrefp refp_src vrefp 100
+vrefn_src refn_src 0 0.5
+rrefn refn_src vrefn 100
 
 * CMFB phases held static for the small-signal runs (pho on: refresh caps across the sense caps)
 vphe phe_src 0 0
@@ -32,19 +38,19 @@ vsenp senp_src 0 {vicm}
 vsenn senn_src 0 {vicm}
 
 .subckt loop_half vdd vss vcm ref phe phe_b pho pho_b speed senp_src senn_src icm_src
-+ outp outn olp oln sinp sinn hold_offset
++ outp outn olp oln sinp sinn hold_offset vrefp vrefn strobe_clk strobe_phe strobe_phoe_b
 ibias vdd ibias 10u
 rbias vdd ibias 10meg
 xbias vdd vss ibias speed iota bias_mirror
-xota vdd vss sinp sinn senp senn outp outn vcm iota phe phe_b pho pho_b ota
+xota vdd vss sinp sinn senp senn outp outn vcm iota phe phe_b pho pho_b vss vdd ota
 * replica gates: 10 pF to the summing node, DC through 1 GH
 csenp senp sinp 10p
 csenn senn sinn 10p
 lsenp senp_src senp 1e9
 lsenn senn_src senn 1e9
-* comparator gates and switch parasitics, estimates
-ccmpp olp vss 20f
-ccmpn oln vss 20f
+* the real sub-ADC on the outputs, its strobe held where the configuration leaves it
+xsub_adc vdd vss strobe_clk strobe_phe strobe_phoe_b olp oln vrefp vrefn hi hi_b lo lo_b sub_adc
+* switch parasitics, estimates
 cswp sinp vss 5f
 cswn sinn vss 5f
 * DC feedback through 1 GH on both ends: sets the operating point, open at AC
@@ -63,15 +69,19 @@ bhold hold hold_offset v = max(v(iota), 0.4) + 0.5*v(outp) + 0.5*v(outn) - v(vcm
 lhold hold xota.ctrl 1e9
 .ends
 
-* hold: Cf flipped around the OTA, Cs from the output to vcm
-xh vdd 0 vcm ref phe phe_b pho pho_b speed senp_src senn_src icm_src outp_h outn_h olp_h oln_h sinp_h sinn_h 0 loop_half
+* hold: Cf flipped around the OTA, Cs from the output to vcm, the comparators evaluated as in an
+* even phase
+xh vdd 0 vcm ref phe phe_b pho pho_b speed senp_src senn_src icm_src outp_h outn_h olp_h oln_h sinp_h sinn_h 0
++ vrefp vrefn vdd vdd vdd loop_half
 xcfph olp_h sinn_h sky130_fd_pr__cap_mim_m3_1 W=12.1 L=12.1 MF=1
 xcfnh oln_h sinp_h sky130_fd_pr__cap_mim_m3_1 W=12.1 L=12.1 MF=1
 xcsph vcm olp_h sky130_fd_pr__cap_mim_m3_1 W=12.1 L=12.1 MF=1
 xcsnh vcm oln_h sky130_fd_pr__cap_mim_m3_1 W=12.1 L=12.1 MF=1
 
-* amplify: Cs from the summing node to the reference, Cf around the OTA
-xa vdd 0 vcm ref phe phe_b pho pho_b speed senp_src senn_src icm_src outp_a outn_a olp_a oln_a sinp_a sinn_a 0 loop_half
+* amplify: Cs from the summing node to the reference, Cf around the OTA, the comparators in reset
+* as in an odd phase
+xa vdd 0 vcm ref phe phe_b pho pho_b speed senp_src senn_src icm_src outp_a outn_a olp_a oln_a sinp_a sinn_a 0
++ vrefp vrefn 0 0 0 loop_half
 xcfpa olp_a sinn_a sky130_fd_pr__cap_mim_m3_1 W=12.1 L=12.1 MF=1
 xcfna oln_a sinp_a sky130_fd_pr__cap_mim_m3_1 W=12.1 L=12.1 MF=1
 xcspa sinn_a ref sky130_fd_pr__cap_mim_m3_1 W=12.1 L=12.1 MF=1

@@ -40,7 +40,7 @@ rinp inp_src inp 1k
 rinn inn_src inn 1k
 
 * main and sense pairs driven together, as in the MDAC
-xdut vdd 0 inp inn inp inn outp outn vcm iota phe phe_b pho pho_b ota
+xdut vdd 0 inp inn inp inn outp outn vcm iota phe phe_b pho pho_b 0 vdd ota
 
 * MDAC hold-phase loads
 xcsp outp vcm sky130_fd_pr__cap_mim_m3_1 W=12.1 L=12.1 MF=1

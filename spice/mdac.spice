@@ -6,7 +6,8 @@
 
 * Amplifier
 * Cf of the p side feeds back from outp, so its summing node sum_p is the inverting input.
-xota vdd vss sum_n sum_p sum_n sum_p outp outn vcm ib phe phe_b pho pho_b ota
+* The output short of P0 also presets the CMFB, so every conversion starts from its balance point.
+xota vdd vss sum_n sum_p sum_n sum_p outp outn vcm ib phe phe_b pho pho_b en_short en_short_b ota
 
 * Capacitors, 300 fF each, top plate (c0) on the summing side
 xcs_p cs_top_p cs_bot_p sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1

@@ -1,6 +1,6 @@
 """Whole-converter bench: five DC inputs through the transistor-level macro, codes and power.
 
-Run by signoff as a command bench: python3 -m timvra.converter fast|slow
+Run by signoff as a command bench: python3 -m timvra.converter fast|slow|speed
 """
 
 import os
@@ -15,33 +15,54 @@ import numpy as np
 from timvra import measure
 
 ROOT = Path(__file__).resolve().parent.parent
-MODES = {
-    # clock period, speed pin
-    "fast": (250e-9, 1),
-    "slow": (1000e-9, 0),
-}
+FAST, SLOW = (250e-9, 1), (1000e-9, 0)
 CENTRES = [8, 68, 128, 188, 248]
-WARM_UP = 1
+# The speed-change run: a fast conversion, a slow one and a fast one again, with the speed pin and the
+# clock changed at the edge that starts each new conversion
+SPEED_CHANGE = [(FAST, 188), (SLOW, 68), (FAST, 188)]
 FAILURE = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|^\s*error:|simulation\(s\) aborted|Timestep too small|Unable to open")
-RELEASE_PERIODS = 1.5
+# rst_n rises here, and the first conversion starts at the third rising edge
+RELEASE_PERIODS = 1.25
+FIRST_EDGE = 3
+EDGE = 1e-9
 
 
-def input_volts():
-    return [(code - measure.CENTRE_SHIFT) * measure.LSB for code in CENTRES]
+def plan(mode):
+    """Each conversion's (period, speed) and input code, the first one straight after reset."""
+    if mode == "fast":
+        return [(FAST, code) for code in CENTRES]
+    if mode == "slow":
+        return [(SLOW, code) for code in CENTRES]
+    return SPEED_CHANGE
 
 
-def stimulus(period):
-    """Input plateaus, one conversion each, after WARM_UP conversions at the first input."""
-    conversion = 8 * period
-    start = RELEASE_PERIODS * period + period / 2
-    values = [input_volts()[0]] * WARM_UP + input_volts()
-    # Steps land a quarter period before each P0 so that the 1 kOhm source settles first
-    points = [(0.0, values[0])]
-    for index, value in enumerate(values[1:], start=1):
-        edge = start + index * conversion - period / 4
-        points += [(edge - 1e-9, values[index - 1]), (edge, value)]
-    stop = start + (len(values) + 0.25) * conversion
-    return points, stop
+def input_volts(codes):
+    return [(code - measure.CENTRE_SHIFT) * measure.LSB for code in codes]
+
+
+def stimulus(conversions):
+    """Clock, speed pin and input as PWL points, the rising edges that start the conversions, and the run's end."""
+    first = conversions[0][0][0]
+    periods = [first] * FIRST_EDGE
+    for (period, _), _ in conversions:
+        periods += [period] * 8
+    periods += [conversions[-1][0][0]] * 2
+    clock, rise = [], 0.0
+    for period in periods:
+        clock += [(rise, 0.0), (rise + EDGE, 1.0), (rise + period / 2, 1.0), (rise + period / 2 + EDGE, 0.0)]
+        rise += period
+    starts = np.cumsum([FIRST_EDGE * first] + [8 * period for (period, _), _ in conversions[:-1]])
+    volts = input_volts([code for _, code in conversions])
+    speed, vin = [(0.0, conversions[0][0][1])], [(0.0, volts[0])]
+    for index in range(1, len(conversions)):
+        before = conversions[index - 1][0][0]
+        # input steps 1.25 periods ahead of the sample, so that the 1 kOhm source settles first
+        step = starts[index] - 1.25 * before
+        vin += [(step - EDGE, volts[index - 1]), (step, volts[index])]
+        if conversions[index][0][1] != conversions[index - 1][0][1]:
+            change = starts[index] + EDGE
+            speed += [(change, conversions[index - 1][0][1]), (change + EDGE, conversions[index][0][1])]
+    return clock, speed, vin, starts, rise - periods[-1] / 2
 
 
 def flatten(path):
@@ -69,14 +90,14 @@ def link_cosim(text, folder):
     return re.sub(r'(?im)^(\.model.*sim_args\s*=\s*\[\s*")([^"]+)', link, text)
 
 
-def pwl(points, offset, sign):
-    return " ".join(f"{time:.6g} {offset + sign * value / 2:.6g}" for time, value in points)
+def pwl(points, offset, scale):
+    return " ".join(f"{time:.9g} {offset + scale * value:.6g}" for time, value in points)
 
 
 def deck(mode, vdd, header, netlist, top):
-    period, speed = MODES[mode]
-    points, stop = stimulus(period)
-    release = RELEASE_PERIODS * period - period / 4
+    conversions = plan(mode)
+    clock, speed, vin, _, stop = stimulus(conversions)
+    release = RELEASE_PERIODS * conversions[0][0][0]
     lines = [
         f"* Timvra whole converter, {mode} mode",
         "* one simulation thread, so that parallel runs share the cores without contention",
@@ -98,17 +119,17 @@ def deck(mode, vdd, header, netlist, top):
         "rbias vdd ibias 10meg",
         "",
         "* clock, speed and reset",
-        f"vclock clock_source 0 pulse(0 {vdd} 0 1n 1n {period / 2 - 1e-9:.6g} {period:.6g})",
+        f"vclock clock_source 0 pwl({pwl(clock, 0, vdd)})",
         "rclock clock_source clk 50",
-        f"vspeed speed_source 0 {vdd * speed}",
+        f"vspeed speed_source 0 pwl({pwl(speed, 0, vdd)})",
         "rspeed speed_source speed 50",
-        f"vreset reset_source 0 pwl(0 0 {release:.6g} 0 {release + 1e-9:.6g} {vdd})",
+        f"vreset reset_source 0 pwl(0 0 {release:.6g} 0 {release + EDGE:.6g} {vdd})",
         "rreset reset_source rst_n 50",
         "",
         "* differential input about 0.9 V, 1 kOhm per side",
-        f"vinp_source inp_source 0 pwl({pwl(points, 0.9, 1)})",
+        f"vinp_source inp_source 0 pwl({pwl(vin, 0.9, 0.5)})",
         "rinp inp_source vinp 1k",
-        f"vinn_source inn_source 0 pwl({pwl(points, 0.9, -1)})",
+        f"vinn_source inn_source 0 pwl({pwl(vin, 0.9, -0.5)})",
         "rinn inn_source vinn 1k",
         "",
         "xdut vdd 0 vdd 0 vinp vinn vrefp vrefn vcm ibias clk speed rst_n",
@@ -128,25 +149,29 @@ def deck(mode, vdd, header, netlist, top):
 
 
 def figures(data, mode, vdd):
-    """dc_error_lsb, offset_lsb, power_mw and the codes from one run's waveforms."""
-    period, _ = MODES[mode]
+    """The codes of every conversion, with dc_error_lsb, offset_lsb and power_mw, or the speed-change error."""
+    conversions = plan(mode)
+    _, _, _, starts, _ = stimulus(conversions)
     time = data["time"]
     bits = [data[f"v(code{bit})"] for bit in range(8)]
-    # valid rises after a falling edge; the code is read a quarter period later
-    _, codes = measure.codes_from_bus(time, bits, data["v(valid)"], vdd, offset=period / 4)
-    samples = measure.crossings(time, data["v(xdut.q_samp)"], vdd / 2)
-    if len(codes) < WARM_UP + len(CENTRES) or len(samples) < WARM_UP + len(CENTRES):
-        raise measure.MeasurementError(f"{len(codes)} codes and {len(samples)} samples, short of {WARM_UP + len(CENTRES)}")
-    points = codes[WARM_UP:WARM_UP + len(CENTRES)]
-    error, offset = measure.dc_error_lsb(input_volts(), points)
-    start, stop = samples[WARM_UP], samples[WARM_UP + len(CENTRES) - 1] + 8 * period
-    power = measure.average_power(time, -data["i(vsupply)"], vdd, start, min(stop, time[-1]))
-    return {"dc_error_lsb": error, "offset_lsb": offset, "power_mw": power * 1e3, "codes": points}
+    # valid rises after a falling edge; the code is read a quarter of the shortest period later
+    _, codes = measure.codes_from_bus(time, bits, data["v(valid)"], vdd, offset=FAST[0] / 4)
+    if len(codes) != len(conversions):
+        raise measure.MeasurementError(f"{len(codes)} codes for {len(conversions)} conversions")
+    volts = input_volts([code for _, code in conversions])
+    if mode == "speed":
+        changed = [index for index in range(1, len(conversions)) if conversions[index][0] != conversions[index - 1][0]]
+        errors = [abs(codes[index] - measure.ideal_code(volts[index])) for index in changed]
+        return {"speed_change_error_lsb": max(errors), "codes": codes}
+    error, offset = measure.dc_error_lsb(volts, codes)
+    period = conversions[0][0][0]
+    power = measure.average_power(time, -data["i(vsupply)"], vdd, starts[0], min(starts[-1] + 8 * period, time[-1]))
+    return {"dc_error_lsb": error, "offset_lsb": offset, "power_mw": power * 1e3, "codes": codes}
 
 
 def main(arguments):
-    if len(arguments) != 1 or arguments[0] not in MODES:
-        print("usage: python3 -m timvra.converter fast|slow", file=sys.stderr)
+    if len(arguments) != 1 or arguments[0] not in ("fast", "slow", "speed"):
+        print("usage: python3 -m timvra.converter fast|slow|speed", file=sys.stderr)
         return 2
     mode = arguments[0]
     folder = Path(os.environ["SIGNOFF_DIR"])
@@ -162,7 +187,8 @@ def main(arguments):
         return 1
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     result = figures(measure.read_wrdata(folder / "converter.txt"), mode, vdd)
-    for index, (volts, code) in enumerate(zip(input_volts(), result.pop("codes"))):
+    conversions = plan(mode)
+    for index, (volts, code) in enumerate(zip(input_volts([code for _, code in conversions]), result.pop("codes"))):
         print(f"code{index} = {code}")
         print(f"vin{index}_mv = {volts * 1e3:.3f}")
     for name, value in result.items():

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -120 -130 120 -130 {}
-L 4 -120 130 120 130 {}
-L 4 -120 -130 -120 130 {}
-L 4 120 -130 120 130 {}
+L 4 -120 170 120 170 {}
+L 4 -120 -130 -120 170 {}
+L 4 120 -130 120 170 {}
 B 5 -142.5 -112.5 -137.5 -107.5 {name=vdd dir=inout}
 L 7 -140 -110 -120 -110 {}
 T {@@vdd} -115 -115 0 0 0.2 0.2 {}
@@ -53,5 +53,11 @@ T {@@pho} -115 85 0 0 0.2 0.2 {}
 B 5 -142.5 107.5 -137.5 112.5 {name=pho_b dir=in}
 L 7 -140 110 -120 110 {}
 T {@@pho_b} -115 105 0 0 0.2 0.2 {}
+B 5 -142.5 127.5 -137.5 132.5 {name=pre dir=in}
+L 7 -140 130 -120 130 {}
+T {@@pre} -115 125 0 0 0.2 0.2 {}
+B 5 -142.5 147.5 -137.5 152.5 {name=pre_b dir=in}
+L 7 -140 150 -120 150 {}
+T {@@pre_b} -115 145 0 0 0.2 0.2 {}
 T {@symname} -40 -155 0 0 0.3 0.3 {}
-T {@name} -40 135 0 0 0.2 0.2 {}
+T {@name} -40 175 0 0 0.2 0.2 {}

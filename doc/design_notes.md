@@ -3,6 +3,47 @@
 Each entry is a failure met while designing, with its cause and the fix. Figures name the bench and corner that
 showed them, and all of them come from schematic simulations unless stated otherwise.
 
+## OTA
+
+**Common-mode feedback started from the operating point.** The sense capacitors of the SC CMFB start with the
+charge that the operating point leaves them, and the refresh capacitors move them only part of the way in each
+period. In mdac_settle at ss_cold the output common mode was still 0.82 V at the first step, 2 us after the start,
+and crept to 0.87 V by the third, which mdac_settle read as an excursion of 110.5 mV. A conversion after reset read
+68 for an ideal 8 for the same reason. The OTA now has a preset (pre, pre_b), driven by the output short of P0. It
+holds ctrl on ib and both outputs on vcm, which is the balance point of the sense capacitors, so every conversion
+starts balanced. The sequencer keeps the MDAC in P0 while reset is asserted, so the preset acts then too.
+
+**Miller capacitors carried the last residue through P0.** With only ctrl and the outputs preset, the outputs
+still ended P0 at 0.910 V and 0.954 V (mdac_settle, tt). Shorting the outputs coupled the previous residue through
+the Miller capacitors into v1n and v1p, which stayed 0.23 V apart because the first stage sees no input, and the
+second stage then fought the short for the whole phase. The sense capacitors started 32 mV off.
+
+**First conversion after reset locked up.** The converter's first code at tt read 68 for an ideal 8, with valid
+asserted. The operating point leaves the outputs at 0 V and v1 at 1.75 V. Each P1 of reset then flips Cf onto
+outputs that are still low, which takes both summing nodes below the input pair's range (sum_n at -0.1 V), so the
+tail collapses, the sense pair turns the boost fully on and the boosted sinks hold the outputs at 0 V. The preset
+switches to vcm, 11 kOhm at mid-rail as first drawn, could not pull the outputs up against them in P0, and a
+replica of 10 uA could pull v1 down only at 10 uA against 1.6 pF of Miller capacitance. The preset now holds v1n
+and v1p on v1ref, a copy of one second-stage half (Moutp, Mcasp and Msinkp) that draws its 80 uA only while pre is
+high, drives the outputs to vcm through LVT switches, and clears difa and difb. The same run then held -0.748 V at
+the end of the first P1 for an input of -0.748 V.
+
+**Load boost larger than the tail boost in current.** With Mqa and Mqb at 16 units, as many as the tail boost,
+ota_loop at tt read the boosted output common mode as 0.813 V, and its phase margin was void. At that operating
+point the loads got 175 uA of boost against 162 uA in the tail, because Mtba works at the tail's 0.21 V while Mqa
+had about 1 V across it. The CMFB had to give up 7 of the 10 uA that it puts into each side, and ctrl fell 87 mV to
+do it. A cascode at the input pair's current density with its gate on vcm (Mqc) now holds Mqa and Mqb at the
+tail's drain voltage. The boosted output common mode then read 0.889 V at tt and 0.897 V at ss_cold.
+
+## Sub-ADC
+
+**Comparator kickback left charge on Cs.** The comparators evaluated on the rising clock edge, 1 to 2 ns before
+the early odd phase opened the top plate of Cs, so their kickback on the MDAC outputs moved the summing node while
+Cs was still on it. With the real sub-ADC on mdac_settle, the residue kept on Cs after P4 was 1.19% (fast) and
+1.67% (slow) short of 2 Vo - d Vref at tt. The strobe is now phe OR (clk AND NOT phoe), so the comparators fire
+only once the early odd phase has fallen, and still reset only when the even phase ends. The kept residue is then
+0.135% in both modes at tt, most of it the OTA's finite gain.
+
 ## Comparator
 
 **Decision threshold moved with the last decision.** The first StrongARM drove a NAND SR latch straight from its
