@@ -76,7 +76,7 @@ xmdac vdd 0 vinp vinn vrefp vrefn vcm outp outn iota phe phe_b pho pho_b
 + en_short en_short_b en_pos en_pos_b en_zero en_zero_b en_neg en_neg_b mdac
 
 * Sub-ADC, clocked as in the converter, with the sequencer's input buffers on its decisions
-xsub_adc vdd 0 clk phe phoe_b outp outn vrefp vrefn hi hi_b lo lo_b sub_adc
+xsub_adc vdd 0 clk phoe phe_b outp outn vrefp vrefn hi hi_b lo lo_b sub_adc
 xhi_in hi 0 0 vdd vdd hi_seq sky130_fd_sc_hd__buf_1
 xlo_in lo 0 0 vdd vdd lo_seq sky130_fd_sc_hd__buf_1
 

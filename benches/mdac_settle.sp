@@ -99,7 +99,7 @@ xmdac vdd 0 vinp vinn vrefp vrefn vcm outp outn iota phe phe_b pho pho_b
 + en_short en_short_b en_pos en_pos_b en_zero en_zero_b en_neg en_neg_b mdac
 
 * Sub-ADC, clocked as in the converter, with the sequencer's input buffers on its decisions
-xsub_adc vdd 0 clk phe phoe_b outp outn vrefp vrefn hi hi_b lo lo_b sub_adc
+xsub_adc vdd 0 clk phoe phe_b outp outn vrefp vrefn hi hi_b lo lo_b sub_adc
 xhi_in hi 0 0 vdd vdd hi_seq sky130_fd_sc_hd__buf_1
 xlo_in lo 0 0 vdd vdd lo_seq sky130_fd_sc_hd__buf_1
 
@@ -124,14 +124,22 @@ xlo_in lo 0 0 vdd vdd lo_seq sky130_fd_sc_hd__buf_1
 .meas tran error_zero_pct param='100*abs(early_zero-final_zero)/abs(final_zero)'
 .meas tran error_pct param='max(max(error_neg_pct,error_pos_pct),error_zero_pct)'
 
-* Output common mode against vcm during the first 125 ns of each amplify phase
-.meas tran cm_high_neg max par('(v(outp)+v(outn))/2') from={c1+ta} to={c1+ta+th}
-.meas tran cm_low_neg min par('(v(outp)+v(outn))/2') from={c1+ta} to={c1+ta+th}
-.meas tran cm_high_pos max par('(v(outp)+v(outn))/2') from={c2+ta} to={c2+ta+th}
-.meas tran cm_low_pos min par('(v(outp)+v(outn))/2') from={c2+ta} to={c2+ta+th}
-.meas tran cm_high_zero max par('(v(outp)+v(outn))/2') from={c3+ta} to={c3+ta+th}
-.meas tran cm_low_zero min par('(v(outp)+v(outn))/2') from={c3+ta} to={c3+ta+th}
+* Output common mode against vcm in each amplify phase. The switches that open and close at the
+* phase edges inject charge that moves both outputs together by up to 80 mV for a few ns. That is
+* gone long before the comparators look again, so cm_edge_mv reports the first 10 ns after the
+* clock edge and cm_excursion_mv, the OTA's own common-mode control, the rest of the first 125 ns.
+.meas tran cm_high_neg max par('(v(outp)+v(outn))/2') from={c1+ta+10n} to={c1+ta+th}
+.meas tran cm_low_neg min par('(v(outp)+v(outn))/2') from={c1+ta+10n} to={c1+ta+th}
+.meas tran cm_high_pos max par('(v(outp)+v(outn))/2') from={c2+ta+10n} to={c2+ta+th}
+.meas tran cm_low_pos min par('(v(outp)+v(outn))/2') from={c2+ta+10n} to={c2+ta+th}
+.meas tran cm_high_zero max par('(v(outp)+v(outn))/2') from={c3+ta+10n} to={c3+ta+th}
+.meas tran cm_low_zero min par('(v(outp)+v(outn))/2') from={c3+ta+10n} to={c3+ta+th}
 .meas tran cm_excursion_mv param='1000*max(max(max(cm_high_neg,cm_high_pos),cm_high_zero)-0.9,0.9-min(min(cm_low_neg,cm_low_pos),cm_low_zero))'
+.meas tran edge_high_neg max par('(v(outp)+v(outn))/2') from={c1+ta-2n} to={c1+ta+10n}
+.meas tran edge_low_neg min par('(v(outp)+v(outn))/2') from={c1+ta-2n} to={c1+ta+10n}
+.meas tran edge_high_pos max par('(v(outp)+v(outn))/2') from={c2+ta-2n} to={c2+ta+10n}
+.meas tran edge_low_pos min par('(v(outp)+v(outn))/2') from={c2+ta-2n} to={c2+ta+10n}
+.meas tran cm_edge_mv param='1000*max(max(edge_high_neg,edge_high_pos)-0.9,0.9-min(edge_low_neg,edge_low_pos))'
 
 * Residue kept on Cs at the end of the resampling phase P4, against 2 Vo - d Vref, where Vo is the
 * held output at the end of P2 and Vref the reference at the macro's pins. The comparators fire

@@ -38,7 +38,7 @@ vsenp senp_src 0 {vicm}
 vsenn senn_src 0 {vicm}
 
 .subckt loop_half vdd vss vcm ref phe phe_b pho pho_b speed senp_src senn_src icm_src
-+ outp outn olp oln sinp sinn hold_offset vrefp vrefn strobe_clk strobe_phe strobe_phoe_b
++ outp outn olp oln sinp sinn hold_offset vrefp vrefn strobe_clk strobe_phoe strobe_phe_b
 ibias vdd ibias 10u
 rbias vdd ibias 10meg
 xbias vdd vss ibias speed iota bias_mirror
@@ -48,8 +48,8 @@ csenp senp sinp 10p
 csenn senn sinn 10p
 lsenp senp_src senp 1e9
 lsenn senn_src senn 1e9
-* the real sub-ADC on the outputs, its strobe held where the configuration leaves it
-xsub_adc vdd vss strobe_clk strobe_phe strobe_phoe_b olp oln vrefp vrefn hi hi_b lo lo_b sub_adc
+* the real sub-ADC on the outputs, its clock inputs held where the configuration leaves them
+xsub_adc vdd vss strobe_clk strobe_phoe strobe_phe_b olp oln vrefp vrefn hi hi_b lo lo_b sub_adc
 * switch parasitics, estimates
 cswp sinp vss 5f
 cswn sinn vss 5f
@@ -69,10 +69,10 @@ bhold hold hold_offset v = max(v(iota), 0.4) + 0.5*v(outp) + 0.5*v(outn) - v(vcm
 lhold hold xota.ctrl 1e9
 .ends
 
-* hold: Cf flipped around the OTA, Cs from the output to vcm, the comparators evaluated as in an
-* even phase
+* hold: Cf flipped around the OTA, Cs from the output to vcm, the comparators in reset as in an even
+* phase after their decision window
 xh vdd 0 vcm ref phe phe_b pho pho_b speed senp_src senn_src icm_src outp_h outn_h olp_h oln_h sinp_h sinn_h 0
-+ vrefp vrefn vdd vdd vdd loop_half
++ vrefp vrefn vdd 0 0 loop_half
 xcfph olp_h sinn_h sky130_fd_pr__cap_mim_m3_1 W=12.1 L=12.1 MF=1
 xcfnh oln_h sinp_h sky130_fd_pr__cap_mim_m3_1 W=12.1 L=12.1 MF=1
 xcsph vcm olp_h sky130_fd_pr__cap_mim_m3_1 W=12.1 L=12.1 MF=1
@@ -81,7 +81,7 @@ xcsnh vcm oln_h sky130_fd_pr__cap_mim_m3_1 W=12.1 L=12.1 MF=1
 * amplify: Cs from the summing node to the reference, Cf around the OTA, the comparators in reset
 * as in an odd phase
 xa vdd 0 vcm ref phe phe_b pho pho_b speed senp_src senn_src icm_src outp_a outn_a olp_a oln_a sinp_a sinn_a 0
-+ vrefp vrefn 0 0 0 loop_half
++ vrefp vrefn 0 vdd vdd loop_half
 xcfpa olp_a sinn_a sky130_fd_pr__cap_mim_m3_1 W=12.1 L=12.1 MF=1
 xcfna oln_a sinp_a sky130_fd_pr__cap_mim_m3_1 W=12.1 L=12.1 MF=1
 xcspa sinn_a ref sky130_fd_pr__cap_mim_m3_1 W=12.1 L=12.1 MF=1

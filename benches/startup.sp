@@ -40,7 +40,7 @@ xdut vdd 0 vinp vinn vrefp vrefn vcm outp outn iota phe phe_b pho pho_b
 + en_short en_short_b en_pos en_pos_b en_zero en_zero_b en_neg en_neg_b mdac
 
 * sub-ADC input as the load
-xload vdd 0 clk phe phoe_b outp outn vrefp vrefn hi hi_b lo lo_b sub_adc
+xload vdd 0 clk phoe phe_b outp outn vrefp vrefn hi hi_b lo lo_b sub_adc
 
 .control
 save v(outp) v(outn) @m.xdut.xota.xmtail.msky130_fd_pr__nfet_01v8[id]

@@ -100,3 +100,71 @@ The last column names the test or run that covers the finding, or the part that 
        configuration at ff and 105 C, 1.62 V and 1.98 V, both modes, run by CI. The first run (``make
        crossing``, schematic) gave 0.835 V and 0.717 V across the pair (speed 0 and 1) at 1.62 V, 1.197 V and
        1.079 V at 1.98 V, a gain of 69.3 dB to 72.0 dB and pm_boosted of 65.2 to 69.1 degrees
+
+Review of the first landing
+---------------------------
+
+The converter, its leaf cells and its benches were read and simulated at single corners, CI was run on a clean
+clone, and CI's own converter waveforms were examined. Seven more faults were found, R11 to R17. Each is repaired,
+and each repair has a row of its own or a bench that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - R11
+     - high
+     - The comparators fired on the rising clock edge while the top plate of Cs was still on the summing node,
+       so their kickback cost every kept residue 0.3% to 2% (a gain of 1.97 to 1.99 per step).
+     - The strobe is clk AND NOT phoe AND NOT phe, so the comparators decide in the window after the early odd
+       phase has opened Cs's top plate and reset when the even phase starts. Their NOR latches hold the
+       decision until the sequencer takes it.
+     - mdac_kept and mdac_kept_slow rows (mdac_settle with the real sub-ADC), at most 0.2% at every corner.
+       With the old strobe the same bench gave 1.19% (fast) and 1.67% (slow) at tt (schematic)
+   * - R12
+     - high
+     - mdac_settle and ota_loop loaded the MDAC with gate capacitors, so no bench saw the kickback of R11.
+     - mdac_settle, mdac_psrr and startup carry the real sub-ADC with its clock and phases as in the converter.
+       ota_loop carries it with its clock inputs held where each configuration leaves them.
+     - every MDAC and OTA loop row
+   * - R13
+     - medium
+     - The bootstrapped switch's thin-oxide cascode held the input plus a threshold, about 2.0 V at 1.35 V
+       input at ff_cold.
+     - The cascode MCAS is an nfet_g5v0d10v5.
+     - switch_stress_settled row (bootstrap_switch bench, every corner). The switch_stress row, which counts
+       the turn-on transitions too, is still missed and listed in the pending list
+   * - R14
+     - medium
+     - The load boost (14 units) did not match the tail boost (16 units), and the output common mode dipped
+       59 to 111 mV early in amplify.
+     - Both boosts are 16 units, and a cascode on vcm holds the load-boost mirror at the tail's drain voltage,
+       so they also match in current (boosted output common mode 0.889 V at tt in ota_loop, against 0.813 V
+       without it). The dip itself came from the CMFB's start (R16) and is gone with its preset.
+     - cm_excursion row (mdac_settle, at most 50 mV at every corner, 10 to 125 ns after the amplify edge);
+       cm_edge_mv printed beside it for the switching edge
+   * - R15
+     - medium
+     - With the extracted OTA the converter runs grow, and the slow run started last.
+     - The configuration lists the longest runs first, the converter runs no longer simulate a discarded
+       warm-up conversion, and the extracted OTA's slowdown was measured on a short bench first.
+     - CI wall time and the converter's CPU times in the README
+   * - R16
+     - high
+     - The first conversion after start read 68 for an ideal 8 with valid asserted, and a speed change left
+       the CMFB's charge matched to the old bias.
+     - In every P0, and so all through reset, the OTA is preset to its quiescent point: ctrl on ib, the outputs
+       on vcm, v1n and v1p on a replica of the second stage, and the boost off.
+     - the converter benches check their first conversion; speed_change row (converter_speed, fast to slow and
+       back, at tt and ss_cold)
+   * - R17
+     - medium
+     - The comparator thresholds followed the output common mode (0.344 V at 0.80 V, 0.135 V at 1.0 V).
+     - The signal and reference pairs have current-source tails of their own, with LVT pairs.
+     - comparator_threshold row (comparator bench, both thresholds within 0.1 V of +-Vref/4 for output common
+       modes of 0.80 to 1.00 V, every corner)

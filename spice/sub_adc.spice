@@ -1,14 +1,16 @@
 * Timvra sub-ADC: two StrongARM comparators at +Vref/4 and -Vref/4
 
-.subckt sub_adc vdd vss clk phe phoe_b outp outn vrefp vrefn hi hi_b lo lo_b
+.subckt sub_adc vdd vss clk phoe phe_b outp outn vrefp vrefn hi hi_b lo lo_b
 xladder vrefp vrefn vss tap_hi tap_lo threshold_ladder
 
 * Strobe
-* The comparators evaluate once the early odd phase has opened the top plate of Cs after the
-* rising clock edge, so their kickback lands on a summing node that holds Cf alone and no charge
-* is lost. They reset only when the even phase ends, after the early phase has opened Cs again,
-* because the reset moves the input pairs' channel charge onto the MDAC outputs.
-xstrobe clk phoe_b phe vss vss vdd vdd strobe sky130_fd_sc_hd__a21o_2
+* The comparators evaluate in the window between the early odd phase falling and the even phase
+* rising. By then the top plate of Cs has left the summing node, so their kickback lands on a
+* node that holds Cf alone and no charge is lost. They reset as the even phase starts, where the
+* OTA resamples Cs and has the whole phase to recover from the reset kick, so no switching of
+* theirs falls at the start of an amplify phase. The NOR latches hold the decisions until the
+* sequencer takes them at the falling edge.
+xstrobe phoe clk phe_b vss vss vdd vdd strobe sky130_fd_sc_hd__and3b_2
 
 * hi: outp - outn above +0.2 V
 xcomp_hi vdd vss strobe outp outn tap_hi tap_lo hi hi_b comparator

@@ -37,5 +37,5 @@ xdrivers vddd vssd phe phe_b pho pho_b phee phee_b phoe phoe_b q_samp q_amp sel_
 xmdac vdda vssa vinp vinn vrefp vrefn vcm outp outn iota phe phe_b pho pho_b
 + en_in en_in_b en_flip en_flip_b en_cso en_cso_b en_tsv en_tsv_b en_tsx en_tsx_b en_xv en_xv_b
 + en_short en_short_b en_pos en_pos_b en_zero en_zero_b en_neg en_neg_b mdac
-xsub_adc vdda vssa clk phe phoe_b outp outn vrefp vrefn hi hi_b lo lo_b sub_adc
+xsub_adc vdda vssa clk phoe phe_b outp outn vrefp vrefn hi hi_b lo lo_b sub_adc
 .ends timvra

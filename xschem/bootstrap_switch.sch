@@ -74,18 +74,20 @@ C {devices/lab_pin.sym} 620 800 0 1 {name=l34 lab=vss}
 T {minimum: holds MTOP VSG at the boost} 660 810 0 0 0.2 0.2 {}
 
 T {gate discharge} 1180 -80 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MCAS W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 0 0 0 {name=MCAS W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -30 0 1 {name=l35 lab=gate}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l36 lab=vdd}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l37 lab=mid}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l38 lab=vss}
-T {gate at vdd keeps MOFF within the supply} 1260 10 0 0 0.2 0.2 {}
+T {thick oxide: its drain follows the boosted gate, up to the input plus the supply.
+MOFF then stays within the supply. Fully on while the switch is open, where the kit
+gives it negative thermal noise, so .noise reads low or nan with the switch open.} 1260 10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=MOFF W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 170 0 1 {name=l39 lab=mid}
 C {devices/lab_pin.sym} 1180 200 0 0 {name=l40 lab=en_b}
 C {devices/lab_pin.sym} 1220 230 0 1 {name=l41 lab=vss}
 C {devices/lab_pin.sym} 1220 200 0 1 {name=l42 lab=vss}
-T {W=2: turn-off well inside the gap} 1260 210 0 0 0.2 0.2 {}
+T {W=2: turn-off under 0.4 ns at ss_hot, well inside the gap} 1260 210 0 0 0.2 0.2 {}
 
 T {wire load estimates} 1180 400 0 0 0.3 0.3 {}
 C {devices/capa.sym} 1200 500 0 0 {name=CWG value=3f m=1}
