@@ -13,9 +13,9 @@ NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 XSCHEM := HOME=$(abspath $(BUILD))/home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	--tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(abspath xschem)'
 
-.PHONY: all netlists rtl test signoff runs drivers-corners input-cm crossing clean
+.PHONY: all netlists rtl layout test signoff runs drivers-corners input-cm crossing clean
 
-all: netlists rtl
+all: netlists rtl layout
 
 netlists: $(NETLISTS)
 
@@ -26,6 +26,18 @@ $(BUILD)/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) | $(BUILD)/home/.
 	mkdir -p $(BUILD)/xschem
 	cd xschem && $(XSCHEM) -o $(abspath $(BUILD))/xschem -N $*.spice $*.sch
 	grep -q '^\.subckt $* ' $@
+
+# OTA layout from the kit's device generators
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(BUILD)/layout/ota.gds
+
+# Magic exits 0 after a script error, so a stale GDS is removed first and a fresh one required
+$(BUILD)/layout/ota.gds: layout/ota.tcl
+	mkdir -p $(BUILD)/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota.tcl < /dev/null > $(BUILD)/layout/ota.log 2>&1
+	test -s $@ || (tail -20 $(BUILD)/layout/ota.log; exit 1)
 
 rtl: $(BUILD)/rtl/timvra_sequencer.vvp
 
@@ -53,10 +65,11 @@ input-cm: all
 	mkdir -p $(BUILD)/runs
 	signoff sim signoff/timvra.toml ota_gain ota_loop tail_boost --corner ss_cold --at vicm=0.85,0.95 | tee $(BUILD)/runs/input_cm.log
 
-# OTA at ff and 105 C, 1.62 V and 1.98 V, both modes: the input pair's drain-source voltage
+# Every block's shortest bench at every corner of signoff/crossing.toml, two runs at a time
 crossing: all
 	mkdir -p $(BUILD)/runs
-	signoff sim signoff/crossing.toml ota_gain ota_loop --corner ff_hot_low,ff_hot_high | tee $(BUILD)/runs/crossing.log
+	signoff sim -j 2 signoff/crossing.toml ota_gain ota_loop tgate threshold_ladder bias_mirror bootstrap_switch \
+		comparator drivers_timing mdac_settle | tee $(BUILD)/runs/crossing.log
 
 clean:
 	rm -rf $(BUILD)

@@ -42,12 +42,12 @@ C {devices/lab_pin.sym} 0 650 0 1 {name=l14 lab=bot}
 T {206 fF, ten times the gate node} 60 620 0 0 0.2 0.2 {}
 
 T {top plate and gate} 580 -80 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=MCHG W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=MCHG W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -30 0 1 {name=l15 lab=top}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l16 lab=gate}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l17 lab=vdd}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l18 lab=top}
-T {W=1: recharge in a few ns, well on top} 660 10 0 0 0.2 0.2 {}
+T {L=0.5: the boosted gate leaks 26 nA through an L=0.15 device at ff and 105 C, W=2 keeps the recharge short} 660 10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 200 0 0 {name=MTOP W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 170 0 1 {name=l19 lab=top}
 C {devices/lab_pin.sym} 580 200 0 0 {name=l20 lab=ctl}

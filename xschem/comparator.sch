@@ -14,34 +14,34 @@ C {devices/ipin.sym} -400 -50 0 0 {name=p6 lab=refp}
 C {devices/ipin.sym} -400 -20 0 0 {name=p7 lab=refn}
 C {devices/opin.sym} -400 10 0 0 {name=p8 lab=q}
 C {devices/opin.sym} -400 40 0 0 {name=p9 lab=q_b}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 W=4 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l10 sig_type=std_logic lab=left}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l11 sig_type=std_logic lab=inp}
-C {devices/lab_pin.sym} 20 30 0 1 {name=l12 sig_type=std_logic lab=tail_s}
+C {devices/lab_pin.sym} 20 30 0 1 {name=l12 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l13 sig_type=std_logic lab=vss}
-T {signal pair, LVT for headroom at 0.8 V: W L set the offset sigma with the reference pair} 40 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=M2 W=4 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {signal pair: LVT W=1 L=1 for overdrive, so that the threshold moves under 0.1 V as the output common mode leaves the taps' 0.9 V} 40 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=M2 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 170 0 1 {name=l14 sig_type=std_logic lab=left}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l15 sig_type=std_logic lab=refn}
-C {devices/lab_pin.sym} 20 230 0 1 {name=l16 sig_type=std_logic lab=tail_r}
+C {devices/lab_pin.sym} 20 230 0 1 {name=l16 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l17 sig_type=std_logic lab=vss}
-T {reference pair matches the signal pair, on a tail of its own} 40 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 0 {name=M3 W=4 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {reference pair matches the signal pair} 40 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 0 {name=M3 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 -30 0 1 {name=l18 sig_type=std_logic lab=right}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l19 sig_type=std_logic lab=inn}
-C {devices/lab_pin.sym} 420 30 0 1 {name=l20 sig_type=std_logic lab=tail_s}
+C {devices/lab_pin.sym} 420 30 0 1 {name=l20 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l21 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 200 0 0 {name=M4 W=4 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 200 0 0 {name=M4 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 170 0 1 {name=l22 sig_type=std_logic lab=right}
 C {devices/lab_pin.sym} 380 200 0 0 {name=l23 sig_type=std_logic lab=refp}
-C {devices/lab_pin.sym} 420 230 0 1 {name=l24 sig_type=std_logic lab=tail_r}
+C {devices/lab_pin.sym} 420 230 0 1 {name=l24 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 420 200 0 1 {name=l25 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 400 0 0 {name=M5 W=8 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 370 0 1 {name=l26 sig_type=std_logic lab=switch_s}
+C {sky130_fd_pr/nfet_01v8.sym} 200 400 0 0 {name=M5 W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 370 0 1 {name=l26 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 180 400 0 0 {name=l27 sig_type=std_logic lab=clk}
 C {devices/lab_pin.sym} 220 430 0 1 {name=l28 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 220 400 0 1 {name=l29 sig_type=std_logic lab=vss}
-T {tail switch: wide, so that the current source keeps its headroom} 240 390 0 0 0.2 0.2 {}
+T {tail switch: wide for a short decision} 240 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=M6 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -230 0 1 {name=l30 sig_type=std_logic lab=out_left}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l31 sig_type=std_logic lab=out_right}
@@ -147,38 +147,3 @@ C {devices/lab_pin.sym} 2820 -230 0 1 {name=l545 sig_type=std_logic lab=q_b}
 C {devices/lab_pin.sym} 2780 -200 0 0 {name=l546 sig_type=std_logic lab=q}
 C {devices/lab_pin.sym} 2820 -170 0 1 {name=l547 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2820 -200 0 1 {name=l548 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 600 400 0 0 {name=M5R W=8 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 370 0 1 {name=l600 sig_type=std_logic lab=switch_r}
-C {devices/lab_pin.sym} 580 400 0 0 {name=l601 sig_type=std_logic lab=clk}
-C {devices/lab_pin.sym} 620 430 0 1 {name=l602 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 620 400 0 1 {name=l603 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 600 0 0 {name=MTS W=24 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 570 0 1 {name=l604 sig_type=std_logic lab=tail_s}
-C {devices/lab_pin.sym} 180 600 0 0 {name=l605 sig_type=std_logic lab=bias}
-C {devices/lab_pin.sym} 220 630 0 1 {name=l606 sig_type=std_logic lab=switch_s}
-C {devices/lab_pin.sym} 220 600 0 1 {name=l607 sig_type=std_logic lab=vss}
-T {current source: 24 times the bias, saturated down to 0.8 V of input common mode} 240 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 600 0 0 {name=MTR W=24 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 570 0 1 {name=l608 sig_type=std_logic lab=tail_r}
-C {devices/lab_pin.sym} 580 600 0 0 {name=l609 sig_type=std_logic lab=bias}
-C {devices/lab_pin.sym} 620 630 0 1 {name=l610 sig_type=std_logic lab=switch_r}
-C {devices/lab_pin.sym} 620 600 0 1 {name=l611 sig_type=std_logic lab=vss}
-T {own source for the reference pair, so that neither pair takes the other's current} 640 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 800 0 0 {name=MBN W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 770 0 1 {name=l612 sig_type=std_logic lab=bias}
-C {devices/lab_pin.sym} 180 800 0 0 {name=l613 sig_type=std_logic lab=bias}
-C {devices/lab_pin.sym} 220 830 0 1 {name=l614 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 220 800 0 1 {name=l615 sig_type=std_logic lab=vss}
-T {diode of the tail mirror} 240 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 800 0 0 {name=MBP W=0.42 L=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 770 0 1 {name=l616 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 580 800 0 0 {name=l617 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 620 830 0 1 {name=l618 sig_type=std_logic lab=bias}
-C {devices/lab_pin.sym} 620 800 0 1 {name=l619 sig_type=std_logic lab=vdd}
-T {long: a few uA of bias from the supply} 640 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 800 0 0 {name=MDEC W=10 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1020 770 0 1 {name=l620 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 980 800 0 0 {name=l621 sig_type=std_logic lab=bias}
-C {devices/lab_pin.sym} 1020 830 0 1 {name=l622 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1020 800 0 1 {name=l623 sig_type=std_logic lab=vss}
-T {gate capacitor: the tail switches kick the bias node at every strobe} 1040 790 0 0 0.2 0.2 {}
