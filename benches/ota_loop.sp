@@ -118,8 +118,7 @@ cdriven drive outn_h 1e-18
 .csparam boost_drive={boost_drive}
 
 .control
-save all @m.xh.xota.xmtail.msky130_fd_pr__nfet_01v8[id] @m.xh.xota.xmtba.msky130_fd_pr__nfet_01v8[id]
-+ @m.xh.xota.xmtbb.msky130_fd_pr__nfet_01v8[id]
+save all
 let fstart = 1e3
 let fstop = 3e9
 let cm_worst = 180
@@ -143,14 +142,6 @@ foreach state 0 1
   end
   set ocm_error = "$&ocm_error"
   set ocm_now = "$&ocm_hold"
-  let tail = @m.xh.xota.xmtail.msky130_fd_pr__nfet_01v8[id] + @m.xh.xota.xmtba.msky130_fd_pr__nfet_01v8[id] + @m.xh.xota.xmtbb.msky130_fd_pr__nfet_01v8[id]
-  if $state = 0
-    set qplot = $curplot
-  else
-    let tail_ratio = tail/{$qplot}.tail
-    echo "tail_ratio = $&tail_ratio"
-  end
-
   * voltage injection
   alter vzph ac = 1
   alter vznh ac = -1

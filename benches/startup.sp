@@ -43,13 +43,12 @@ xdut vdd 0 vinp vinn vrefp vrefn vcm outp outn iota phe phe_b pho pho_b
 xload vdd 0 clk phoe phe_b outp outn vrefp vrefn hi hi_b lo lo_b sub_adc
 
 .control
-save v(outp) v(outn) @m.xdut.xota.xmtail.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xota.xmtba.msky130_fd_pr__nfet_01v8[id] @m.xdut.xota.xmtbb.msky130_fd_pr__nfet_01v8[id]
+save v(outp) v(outn) {tail_saves}
 
 * ramp of 10 us, read 5 us after it over one clock period; the quiescent tail is read 15 us after it
 tran 1n 25u
 let ocm = (v(outp) + v(outn)) / 2
-let tail = @m.xdut.xota.xmtail.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xota.xmtba.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xota.xmtbb.msky130_fd_pr__nfet_01v8[id]
+let tail = {tail_current}
 meas tran ocm_ramp avg ocm from=15u to=15.25u
 meas tran tail_ramp avg tail from=15u to=15.25u
 meas tran tail_quiescent avg tail from=24.75u to=25u

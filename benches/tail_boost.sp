@@ -61,12 +61,11 @@ lhold hold xdut.ctrl 1e9
 .nodeset v(iota)=0.7 v(xdut.ctrl)=0.7 v(outp)=0.9 v(outn)=0.9 v(xdut.v1n)=1 v(xdut.v1p)=1 v(xdut.tail)=0.3
 
 .control
-save v(outp) v(outn) v(xdut.v1p) v(xdut.v1n) @m.xdut.xmtail.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xmtba.msky130_fd_pr__nfet_01v8[id] @m.xdut.xmtbb.msky130_fd_pr__nfet_01v8[id]
+save v(outp) v(outn) v(xdut.v1p) v(xdut.v1n) {tail_saves}
 let tstep = 1n
 let tstop = 3*segment
 tran $&tstep $&tstop
-let tail = @m.xdut.xmtail.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xmtba.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xmtbb.msky130_fd_pr__nfet_01v8[id]
+let tail = {tail_current}
 let stage1_cm = (v(xdut.v1p) + v(xdut.v1n))/2
 let out_cm = (v(outp) + v(outn))/2
 

@@ -1,0 +1,91 @@
+"""Deck bench that reads the OTA's tail current, with the tail devices found in the netlist being simulated.
+
+Run by signoff as a command bench: python3 -m timvra.tail_bench DECK INSTANCE
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+FAILURE = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|^\s*error:|simulation\(s\) aborted|Timestep too small|Unable to open")
+
+
+class NetlistError(Exception):
+    pass
+
+
+def subcircuit(text, name):
+    """Device lines of one .subckt, continuation lines joined."""
+    joined = re.sub(r"\n\+", " ", text)
+    match = re.search(rf"(?ims)^\.subckt\s+{name}\s[^\n]*\n(.*?)^\.ends\b", joined)
+    if not match:
+        raise NetlistError(f"no .subckt {name} in the netlist")
+    return [line.split() for line in match[1].splitlines() if line[:1].lower() == "x"]
+
+
+def tail_devices(text, cell="ota", tail="tail", ground="vss"):
+    """(instance, model, sign) of every nfet between the tail net and ground, sign +1 where its drain is the tail."""
+    found = []
+    for words in subcircuit(text, cell):
+        if len(words) < 6:
+            continue
+        name, drain, _, source, _, model = words[:6]
+        if "nfet" not in model.lower() or {drain, source} != {tail, ground}:
+            continue
+        found.append((name.lower(), model.lower(), 1 if drain == tail else -1))
+    if not found:
+        raise NetlistError(f"no device of {cell} joins {tail} to {ground}")
+    return found
+
+
+def probes(devices, instance):
+    """The save list and the sum that gives the tail current, as ngspice expressions."""
+    names = [f"@m.{instance}.{name}.m{model}[id]" for name, model, _ in devices]
+    terms = [f"{'+' if sign > 0 else '-'} {probe}" for probe, (_, _, sign) in zip(names, devices)]
+    return " ".join(names), " ".join(terms).lstrip("+ ")
+
+
+def fill(deck, netlist_text, instance):
+    """The deck with {tail_saves} and {tail_current} written out and $ROOT filled in."""
+    if "{tail_saves}" not in deck or "{tail_current}" not in deck:
+        raise NetlistError("the deck has no {tail_saves} or {tail_current} to fill")
+    saves, current = probes(tail_devices(netlist_text), instance)
+    return deck.replace("{tail_saves}", saves).replace("{tail_current}", current).replace("$ROOT", str(ROOT))
+
+
+def main(arguments):
+    if len(arguments) != 2:
+        print("usage: python3 -m timvra.tail_bench DECK INSTANCE", file=sys.stderr)
+        return 2
+    deck_path, instance = Path(arguments[0]), arguments[1]
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    lines = deck_path.read_text().splitlines()
+
+    # title line first, then what signoff supplies, then the deck
+    extra = [f".param speed={os.environ['SIGNOFF_SPEED']}"] if "SIGNOFF_SPEED" in os.environ else []
+    body = "\n".join([lines[0], f'.include "{os.environ["SIGNOFF_HEADER"]}"', f'.include "{netlist}"', *extra, *lines[1:]]) + "\n"
+    try:
+        text = fill(body, netlist.read_text(), instance)
+    except NetlistError as error:
+        print(f"{deck_path}: {error}", file=sys.stderr)
+        return 1
+    (folder / "run.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / "run.log").write_text(log)
+    failures = [line for line in log.splitlines() if FAILURE.search(line)]
+    if done.returncode != 0 or failures:
+        print(f"ngspice failed (exit code {done.returncode}, {failures[:1]}); see {folder / 'run.log'}", file=sys.stderr)
+        return 1
+    for line in log.splitlines():
+        if re.match(r"^\s*[A-Za-z_]\w*\s*=\s*\S+\s*$", line):
+            print(line.strip())
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
