@@ -8,18 +8,18 @@ CASES = __import__("pathlib").Path(__file__).parent / "cases"
 
 def test_schematic_tail_devices():
     devices = tail_bench.tail_devices((CASES / "ota_schematic_tail.spice").read_text())
-    assert devices == [("xmtail", "sky130_fd_pr__nfet_01v8", 1), ("xmtba", "sky130_fd_pr__nfet_01v8", 1)]
+    assert devices == [("xmtail", "sky130_fd_pr__nfet_01v8"), ("xmtba", "sky130_fd_pr__nfet_01v8")]
 
 
-def test_extracted_tail_devices_keep_their_direction():
+def test_extracted_tail_devices_in_either_direction():
     devices = tail_bench.tail_devices((CASES / "ota_extracted_tail.spice").read_text())
-    assert devices == [("x9", "sky130_fd_pr__nfet_01v8", -1), ("x38", "sky130_fd_pr__nfet_01v8", 1)]
+    assert devices == [("x9", "sky130_fd_pr__nfet_01v8"), ("x38", "sky130_fd_pr__nfet_01v8")]
 
 
-def test_probes_sum_with_signs():
-    saves, current = tail_bench.probes([("x9", "sky130_fd_pr__nfet_01v8", -1), ("x38", "sky130_fd_pr__nfet_01v8", 1)], "xdut.xota")
+def test_probes_sum_every_finger():
+    saves, current = tail_bench.probes([("x9", "sky130_fd_pr__nfet_01v8"), ("x38", "sky130_fd_pr__nfet_01v8")], "xdut.xota")
     assert saves == "@m.xdut.xota.x9.msky130_fd_pr__nfet_01v8[id] @m.xdut.xota.x38.msky130_fd_pr__nfet_01v8[id]"
-    assert current == "- @m.xdut.xota.x9.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xota.x38.msky130_fd_pr__nfet_01v8[id]"
+    assert current == "@m.xdut.xota.x9.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xota.x38.msky130_fd_pr__nfet_01v8[id]"
 
 
 def test_fill_writes_both_places():

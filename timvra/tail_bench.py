@@ -27,7 +27,7 @@ def subcircuit(text, name):
 
 
 def tail_devices(text, cell="ota", tail="tail", ground="vss"):
-    """(instance, model, sign) of every nfet between the tail net and ground, sign +1 where its drain is the tail."""
+    """(instance, model) of every nfet between the tail net and ground, drawn either way round."""
     found = []
     for words in subcircuit(text, cell):
         if len(words) < 6:
@@ -35,7 +35,7 @@ def tail_devices(text, cell="ota", tail="tail", ground="vss"):
         name, drain, _, source, _, model = words[:6]
         if "nfet" not in model.lower() or {drain, source} != {tail, ground}:
             continue
-        found.append((name.lower(), model.lower(), 1 if drain == tail else -1))
+        found.append((name.lower(), model.lower()))
     if not found:
         raise NetlistError(f"no device of {cell} joins {tail} to {ground}")
     return found
@@ -43,9 +43,9 @@ def tail_devices(text, cell="ota", tail="tail", ground="vss"):
 
 def probes(devices, instance):
     """The save list and the sum that gives the tail current, as ngspice expressions."""
-    names = [f"@m.{instance}.{name}.m{model}[id]" for name, model, _ in devices]
-    terms = [f"{'+' if sign > 0 else '-'} {probe}" for probe, (_, _, sign) in zip(names, devices)]
-    return " ".join(names), " ".join(terms).lstrip("+ ")
+    # BSIM gives the channel current whichever terminal the layout calls the drain, so the fingers add
+    names = [f"@m.{instance}.{name}.m{model}[id]" for name, model in devices]
+    return " ".join(names), " + ".join(names)
 
 
 def fill(deck, netlist_text, instance):
