@@ -96,14 +96,15 @@ set devices {
     Mv1rs    nfet   32    1    8  v1rs  ib    vss   1
 }
 
-# MIM capacitors: name, W, L, top plate, bottom plate and the side of the block
+# MIM capacitors: name, W, L, top plate, bottom plate, the side of the block and the row
+# beside whose top the capacitor goes
 set capacitors {
-    Crp  5   5   crpc  crpo  left
-    Csp  7   7   ctrl  outp  left
-    Ccp  20  20  zcp   outp  left
-    Crn  5   5   crnc  crno  right
-    Csn  7   7   ctrl  outn  right
-    Ccn  20  20  zcn   outn  right
+    Crp  5   5   crpc  crpo  left   1
+    Csp  7   7   ctrl  outp  left   1
+    Ccp  20  20  zcp   outp  left   4
+    Crn  5   5   crnc  crno  right  1
+    Csn  7   7   ctrl  outn  right  1
+    Ccn  20  20  zcn   outn  right  4
 }
 
 set ports {vdd vss inp inn senp senn outp outn vcm ib phe phe_b pho pho_b pre pre_b}
@@ -114,13 +115,13 @@ set ports {vdd vss inp inn senp senn outp outn vcm ib phe phe_b pho pho_b pre pr
 set rows {
     vdd {Mprepp Mswpcep Mswpcop Mswpoep Mswpoop Mprecp Mswnoop Mswnoep Mswncop Mswncep Mprenp}
     vss {Mprepn Mswpcen Mswpcon Mswpoen Mswpoon Mprecn Mswnoon Mswnoen Mswncon Mswncen Mprenn}
-    vdd {Mrzr Mrzc Mmira Mcopa1 Mcopa2 Mprevp Mv1rp Mprewp Mcopb2 Mcopb1 Mmirb}
-    vdd {Moutp Mlbn Mcln Mloadn Mfixd Mcasb Mcmd Mqd Mloadp Mclp Mlbp Moutn}
-    vss {Mzp gap:2 Mcasp Msinkp Msbap Msbbp Msbbn Msban Msinkn Mcasn gap:2 Mzn}
-    vss {dummy:Minp Minp Minn Minn Minp dummy:Minp}
+    vdd {Moutp Mlbn Mcln Mloadn Mprevp Mfixd Mcasb Mv1rp Mcmd Mqd Mprewp Mloadp Mclp Mlbp Moutn}
+    vss {Mcasp Msinkp Msbap Msbbp Mv1rc Mv1ron Mv1rs Msbbn Msban Msinkn Mcasn}
+    vss {Mzp Mqa dummy:Minp Minp Minn Minn Minp dummy:Minp Mqb Mqc Mzn}
     vss {dummy:Mtba Mtba Mtbb Mtba Mtbb Mtail Mtbb Mtba Mtbb Mtba dummy:Mtba}
-    vss {Msensp Msensn Mstail Mdioa Msuba Mdifa Mpreda Mqa Mqc Mqb Mpredb Mdifb Msubb Mdiob Mbias Mfix Mcm Mcasd}
-    vss {Mrzs Mrzsc Mrzg Mrzgc Mv1rs Mv1ron Mv1rc Mrzba Mrzbb Mrzga Mrzgb gap:2 Mrzd}
+    vdd {Mmira Mcopa1 Mcopa2 Mcopb2 Mcopb1 Mmirb Mrzr Mrzc}
+    vss {Mbias Mfix Mdioa Msuba Mdifa Mpreda Msensp Mstail Msensn Mpredb Mdifb Msubb Mdiob Mcm Mcasd}
+    vss {Mrzs Mrzsc Mrzg Mrzgc Mrzba Mrzga Mrzgb Mrzbb gap:2 Mrzd}
 }
 
 # Vertical trunks beside the rows, listed from the rows outward. Every net that leaves its
@@ -147,6 +148,12 @@ set contact_to_gate 0.145
 set device_gap 1.0
 set track_pitch 0.8
 set trunk_pitch 1.0
+
+# Channel tracks and drops are drawn narrow, since no signal current is above a few hundred uA.
+# Trunks stay as wide as their via pads, which would otherwise leave notches under 0.3 um.
+set track_width 0.2
+set drop_width 0.3
+set trunk_width 0.4
 
 proc grid {value} { return [expr {round($value * 200.0) / 200.0}] }
 
@@ -263,7 +270,6 @@ foreach {name type width length fingers drain gate source units} $devices {
 # Rows and their channels
 set ytop 0.0
 set row_index 0
-set widest 0.0
 foreach {supply entries} $rows {
     incr row_index
 
@@ -313,7 +319,7 @@ foreach {supply entries} $rows {
     set row_bottom [expr {$row_bottom + $rise}]
     set row_left $shift
     set row_right [expr {$shift + $row_width}]
-    set widest [expr {max($widest, $row_width)}]
+    set row_span($row_index) [list $ytop 0.0 [expr {max(-$row_left, $row_right) + 0.5}]]
 
     # wells of one row merged into one
     if {$supply eq "vdd"} {
@@ -329,72 +335,138 @@ foreach {supply entries} $rows {
         lappend stubs {*}[strap $type $xc $yc $finger_width $length $fingers $drain $gate $source]
         via 1 $xc $ybase
     }
+
+    # tracks of the nets with the most drops nearest the row, the supply rail first
+    set counts [dict create]
+    foreach stub $stubs {
+        if {[lindex $stub 0] ne $supply} { dict incr counts [lindex $stub 0] }
+    }
     set channel_nets [list $supply]
+    foreach net [lsort -decreasing -integer -index 1 [lmap {net count} $counts {list $net $count}]] {
+        lappend channel_nets [lindex $net 0]
+    }
     set track_y($row_index,$supply) $ybase
     set track_low($row_index,$supply) [expr {$row_left - 0.5}]
     set track_high($row_index,$supply) [expr {$row_right + 0.5}]
+    foreach net [lrange $channel_nets 1 end] {
+        set track_y($row_index,$net) [expr {$ybase - 0.2 - $track_pitch * [lsearch -exact $channel_nets $net]}]
+        set track_low($row_index,$net) 1e9
+        set track_high($row_index,$net) -1e9
+    }
     foreach stub $stubs {
         lassign $stub net sx sy
-        if {[lsearch -exact $channel_nets $net] < 0} {
-            lappend channel_nets $net
-            set track_y($row_index,$net) [expr {$ybase - 0.2 - $track_pitch * ([llength $channel_nets] - 1)}]
-            set track_low($row_index,$net) $sx
-            set track_high($row_index,$net) $sx
-        }
         set track_low($row_index,$net) [expr {min($track_low($row_index,$net), $sx)}]
         set track_high($row_index,$net) [expr {max($track_high($row_index,$net), $sx)}]
         set ty $track_y($row_index,$net)
         via 2 $sx $sy
-        vwire m3 $sx $sy $ty 0.4
+        vwire m3 $sx $sy $ty $drop_width
         via 2 $sx $ty
     }
     set channel($row_index) $channel_nets
     set ytop [expr {$ybase - 0.2 - $track_pitch * [llength $channel_nets] - 1.0}]
+    lset row_span($row_index) 1 $ytop
 }
 set row_count $row_index
 
-# Trunk places
-foreach side {left right} direction {-1 1} {
-    set index 0
-    foreach net $trunks($side) {
-        if {[info exists trunk_x($net)]} { error "net $net has two trunks" }
-        set trunk_x($net) [expr {$direction * ($widest / 2.0 + 2.0 + $index * $trunk_pitch)}]
-        set trunk_low($net) 1e9
-        set trunk_high($net) -1e9
-        incr index
-    }
-    set cap_edge($side) [expr {$direction * ($widest / 2.0 + 2.0 + $index * $trunk_pitch + 3.0)}]
-    set cap_top($side) 0.0
+# Capacitors in a column on each side, drawn at x = 0 and moved out once the trunks are placed.
+# Those on the left are mirrored, so that on both sides the bottom plate's contact strip faces
+# away from the trunks.
+foreach net [concat $trunks(left) $trunks(right)] {
+    if {[info exists trunk_low($net)]} { error "net $net has two trunks" }
+    set trunk_low($net) 1e9
+    set trunk_high($net) -1e9
 }
-
-# Capacitors in a column on each side. Those on the left are mirrored, so that on both sides
-# the bottom plate's contact strip faces away from the trunks.
-foreach {name width length top bottom side} $capacitors {
-    set direction [expr {$side eq "left" ? -1 : 1}]
-    set cap_y [expr {$cap_top($side) - $length - 4.0}]
+proc reach {net y} {
+    global trunk_low trunk_high
+    set trunk_low($net) [expr {min($trunk_low($net), $y)}]
+    set trunk_high($net) [expr {max($trunk_high($net), $y)}]
+}
+set cap_top(left) 0.0
+set cap_top(right) 0.0
+foreach {name width length top bottom side row} $capacitors {
+    set cap_y [expr {min($cap_top($side), [lindex $row_span($row) 0]) - $length - 4.0}]
     set cap_top($side) $cap_y
-    set cap_x [expr {$side eq "left" ? $cap_edge($side) - $width - 2.0 : $cap_edge($side)}]
-    box values [grid $cap_x] [grid $cap_y] [grid $cap_x] [grid $cap_y]
+    box values 0 [grid $cap_y] 0 [grid $cap_y]
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $width l $length
     select cell $name
     if {$side eq "left"} { sideways }
     lassign [box values] x1 y1 x2 y2
     select clear
-    set center_x [expr {($x1 + $x2) / 2.0}]
     set center_y [expr {($y1 + $y2) / 2.0}]
+    set over_y [expr {$center_y + $length / 2.0 + 1.5}]
+    set cap_place($name) [list $x1 $x2 $y1 $center_y $over_y]
+    reach $top $center_y
+    reach $bottom $over_y
+}
+for {set row_index 1} {$row_index <= $row_count} {incr row_index} {
+    foreach net $channel($row_index) {
+        if {[info exists trunk_low($net)]} { reach $net $track_y($row_index,$net) }
+    }
+}
 
-    # top plate straight to its trunk, bottom plate from its contact strip over the top
+# Trunk places. Each trunk goes as close to the rows beside it as the trunks already placed
+# allow, so that a net of the narrow rows does not run out past the widest one.
+proc clearance {low high} {
+    global row_span row_count
+    set distance 0.0
+    for {set row_index 1} {$row_index <= $row_count} {incr row_index} {
+        lassign $row_span($row_index) top bottom half
+        if {$bottom < $high && $top > $low} { set distance [expr {max($distance, $half)}] }
+    }
+    return $distance
+}
+foreach side {left right} direction {-1 1} {
+    set beside {}
+    foreach net $trunks($side) {
+        if {$trunk_high($net) < $trunk_low($net)} { error "trunk $net reaches nothing" }
+        set low [expr {$trunk_low($net) - 1.0}]
+        set high [expr {$trunk_high($net) + 2.0}]
+        set distance [expr {[clearance $low $high] + 2.0}]
+        set moved 1
+        while {$moved} {
+            set moved 0
+            foreach other $beside {
+                lassign $other other_distance other_low other_high
+                if {$other_low < $high && $other_high > $low
+                        && abs($distance - $other_distance) < $trunk_pitch - 0.001} {
+                    set distance [expr {$other_distance + $trunk_pitch}]
+                    set moved 1
+                }
+            }
+        }
+        lappend beside [list $distance $low $high]
+        set trunk_x($net) [expr {$direction * $distance}]
+    }
+    set side_trunks($side) $beside
+}
+
+# Capacitors moved out past the rows and trunks at their height, then wired: the top plate
+# straight to its trunk, the bottom plate from its contact strip over the top
+foreach {name width length top bottom side row} $capacitors {
+    set direction [expr {$side eq "left" ? -1 : 1}]
+    lassign $cap_place($name) x1 x2 y1 center_y over_y
+    set low [expr {$y1 - 1.0}]
+    set high [expr {$over_y + 1.0}]
+    set distance [expr {[clearance $low $high] + 3.0}]
+    foreach other $side_trunks($side) {
+        lassign $other other_distance other_low other_high
+        if {$other_low < $high && $other_high > $low} {
+            set distance [expr {max($distance, $other_distance + 3.0)}]
+        }
+    }
+    set dx [grid [expr {$side eq "left" ? -$distance - $x2 : $distance - $x1}]]
+    select cell $name
+    if {$dx >= 0} { move e $dx } else { move w [expr {-$dx}] }
+    select clear
+    set center_x [expr {($x1 + $x2) / 2.0 + $dx}]
+
     set plate_x [expr {$center_x - $direction * 0.73}]
     hwire m4 $plate_x $trunk_x($top) $center_y 0.6
     set strip_x [expr {$center_x + $direction * ($width / 2.0 + 0.67)}]
-    set over_y [expr {$center_y + $length / 2.0 + 1.5}]
     vwire m4 $strip_x [expr {$center_y + $length / 2.0 - 0.2}] $over_y 0.48
     hwire m4 $strip_x $trunk_x($bottom) $over_y 0.6
-    foreach {net y} [list $top $center_y $bottom $over_y] {
-        via 3 $trunk_x($net) $y
-        set trunk_low($net) [expr {min($trunk_low($net), $y)}]
-        set trunk_high($net) [expr {max($trunk_high($net), $y)}]
-    }
+    via 3 $trunk_x($top) $center_y
+    via 3 $trunk_x($bottom) $over_y
 }
 
 # Channel tracks, out to their trunks
@@ -408,12 +480,10 @@ for {set row_index 1} {$row_index <= $row_count} {incr row_index} {
             set low [expr {min($low, $trunk_x($net))}]
             set high [expr {max($high, $trunk_x($net))}]
             via 2 $trunk_x($net) $ty
-            set trunk_low($net) [expr {min($trunk_low($net), $ty)}]
-            set trunk_high($net) [expr {max($trunk_high($net), $ty)}]
         } else {
             lappend single $net
         }
-        hwire m2 $low $high $ty [expr {$net eq [lindex $channel($row_index) 0] ? 0.32 : 0.4}]
+        hwire m2 $low $high $ty [expr {$net eq [lindex $channel($row_index) 0] ? 0.32 : $track_width}]
     }
     foreach net $single {
         for {set other 1} {$other <= $row_count} {incr other} {
@@ -426,9 +496,8 @@ for {set row_index 1} {$row_index <= $row_count} {incr row_index} {
 
 # Trunks, with the port labels at their top ends
 foreach net [concat $trunks(left) $trunks(right)] {
-    if {$trunk_high($net) < $trunk_low($net)} { error "trunk $net reaches nothing" }
     set top [expr {$trunk_high($net) + 1.0}]
-    vwire m3 $trunk_x($net) $trunk_low($net) $top 0.4
+    vwire m3 $trunk_x($net) $trunk_low($net) $top $trunk_width
 }
 foreach {cut x y half} [join $cuts] { square $cut $x $y $half }
 set port_index 0

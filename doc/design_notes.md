@@ -40,9 +40,17 @@ tail's drain voltage. The boosted output common mode then read 0.889 V at tt and
 **Comparator kickback left charge on Cs.** The comparators evaluated on the rising clock edge, 1 to 2 ns before
 the early odd phase opened the top plate of Cs, so their kickback on the MDAC outputs moved the summing node while
 Cs was still on it. With the real sub-ADC on mdac_settle, the residue kept on Cs after P4 was 1.19% (fast) and
-1.67% (slow) short of 2 Vo - d Vref at tt. The strobe is now phe OR (clk AND NOT phoe), so the comparators fire
-only once the early odd phase has fallen, and still reset only when the even phase ends. The kept residue is then
-0.135% in both modes at tt, most of it the OTA's finite gain.
+1.67% (slow) short of 2 Vo - d Vref at tt. The strobe is now clk AND NOT phoe AND NOT phe (and3b), so the
+comparators decide in the window between the early odd phase falling and the even phase rising, and reset as the
+even phase starts, where the OTA has the whole phase to recover from their reset kick. Their NOR latches hold the
+decision until the sequencer takes it. The kept residue is then 0.13% to 0.14% in both modes at tt and ss_cold on
+the schematic, about half of it the OTA's finite gain.
+
+**Switching spikes read as a common-mode dip.** With the comparators moved off the amplify edge, mdac_settle still
+read 84 mV of output common-mode excursion at tt. Saving the outputs at 1 ns steps showed it was a spike of about
+2 ns at the phase edge, where the resample switches and the CMFB switches open, while from 5 ns on the common mode
+stayed within 12 mV of 0.9 V. The bench now reports the first 10 ns after the clock edge as cm_edge_mv and holds
+the rest of the first 125 ns to the cm_excursion row.
 
 ## Comparator
 
@@ -52,6 +60,61 @@ output nodes. A slow ramp (build-time check of the sub-ADC, tt) put the +Vref/4 
 channel state followed the held result, so the regeneration started unbalanced. Each output node now drives an
 inverter of its own and the latch is a NOR pair behind them. The same ramp then gave 0.203 V and 0.187 V, which is
 the 7.5 mV ramp step per clock on each side, so the remaining hysteresis is about 1 mV.
+
+**Thresholds followed the output common mode.** The signal and reference pairs share the triode tail, so the
+pair with the higher common mode took more current and more transconductance. The +Vref/4 threshold read 0.361,
+0.203 and 0.129 V at 0.80, 0.90 and 1.00 V of output common mode (comparator bench, tt), an error of 0.161 V.
+Separate triode tails gave 0.322 and 0.157 V. Separate current-source tails with LVT pairs (W=4, L=0.5) met the
+sweep at every corner (0.093 V at worst), but a pair on a current source steers all of its current at about
+0.2 V, so the reference pair was already near full steering and a large input could only tie with it. The
+converter at ss_cold then read +0.70 V as below +Vref/4 and gave 192 for an ideal 248, so that design was dropped.
+The pairs are now LVT at W=1 and L=1 on the shared tail, whose larger overdrive makes the two pairs' gains differ
+less with the common mode: 0.057 V at tt, 0.080 V at ss_cold and 0.061 V at ff_cold, decisions in 0.83, 1.38 and
+0.63 ns at 1 mV, and an offset sigma of 8.5 mV over eight samples at tt. The converter then gave every ideal code
+at ss_cold and ff_cold.
+
+## Bootstrapped switch
+
+**Gate cascode above the supply.** The thin-oxide cascode MCAS (gate at vdd, drain on the boosted gate) held the
+input plus a threshold from drain to source while the switch was on: 1.78 V settled and 1.98 V at the edges at
+ss_cold, 2.07 V at ss_hot (1.62 V supply) and 1.85 V at ff_cold (bootstrap_switch bench). MCAS is now an
+nfet_g5v0d10v5 (W=2, L=0.5). No thin-oxide device then exceeds the supply in the settled states at any corner, and
+Ron (135 Ohm at ss_cold, 207 Ohm at ss_hot), the gate-source voltage and the 7.5 us hold are unchanged.
+
+**Bottom plate below ground at turn-on (open).** While MTOP charges the gate, the bottom plate floats, or is held
+only by a weak MBOT, so it follows the top plate down to about -0.5 V. MKICK then pulls ctl to -0.6 V, and MUP and
+MKICK see 2.1 to 2.6 V for a few hundred ps at every corner. Part of it is a crowbar through MOFF, because en rises
+before en_b falls. Gating MKICK from an inverter of en_b, a wider MIN, a narrower MTOP, a delayed MBOT and a series
+MOFF gated by ctl each left it above 2 V.
+
+**Boosted gate drooped at fast and hot.** Over the 7.5 us slow-mode hold the gate-source voltage fell by 481 mV at
+ff, 105 C and 1.62 V (1.49 V to 0.89 V, Ron 419 Ohm at the end), against 4 mV at tt (bootstrap_switch bench,
+crossing configuration). The charge pfet MCHG, at L=0.15 with its gate and source on the boosted node, leaked
+25.9 nA there in a DC run of the switch's devices, and 3.7 pA at L=0.5. MCHG is now W=2 and L=0.5.
+
+## Threshold ladder
+
+**Ladder below 400 kOhm at the low resistor corner.** Eight 53 um segments of 0.35 um high-resistance poly gave
+430 kOhm at tt but 347 kOhm with ss devices and low passives at -20 C (threshold_ladder bench, crossing
+configuration). The kit's low resistor corner takes 19% off the sheet resistance, and the 400 kOhm had been met at
+typical only. The segments are now 64 um long, which gave 418 kOhm at that corner in a scratch netlist.
+
+## OTA layout
+
+**Devices stayed where they were first drawn.** The first batch run selected each row with `select area` and moved
+it, which moved nothing, so the straps were painted 40 um away from the devices and the first extraction shorted
+vdd with outp, outn, phe_b and pho_b. Each instance is now moved after `select cell NAME`.
+
+**Metal1 minimum area at unused gate contacts.** The kit's generator draws a lower gate contact on every finger.
+On the L = 0.15 switches and the L = 0.35 preset pfets its metal1 is about 0.067 um2, under the 0.083 um2 of
+met1.6. The script now pads the single lower contacts and straps those of multi-finger devices.
+
+**Tail current probes had no devices to read.** ota_loop, tail_boost and startup read the tail current through
+`@m` probes on xmtail, xmtba and xmtbb, which the extracted netlist does not have, because Magic renumbers its
+devices, and ngspice stopped. The tail_boost and startup benches now run through timvra/tail_bench.py, which finds
+every nfet between tail and vss in the netlist being simulated and adds their currents. BSIM gives the channel
+current whichever terminal the layout calls the drain, so the fingers that Magic extracts source first must not
+be subtracted, which the first version did (a tail of 1e-15 A at tt).
 
 ## Whole converter
 
