@@ -151,9 +151,12 @@ and each repair has a row of its own or a bench that covers it.
    * - R15
      - medium
      - With the extracted OTA the converter runs grow, and the slow run started last.
-     - The configuration lists the longest runs first, the converter runs no longer simulate a discarded
-       warm-up conversion, and the extracted OTA's slowdown was measured on a short bench first.
-     - CI wall time and the converter's CPU times in the README
+     - The converter runs no longer simulate a discarded warm-up conversion, and the extracted OTA's slowdown
+       was measured on a short bench first. The configuration lists the longest runs first, but signoff starts
+       the runs in the order of the locked rows, so the slow converter run still starts about 10 minutes in.
+     - the extracted OTA's slowdown at tt (ota_gain 20 s of CPU on the schematic against 52 s extracted,
+       mdac_settle 255 s against 352 s, the converter about 1.5 times); CI wall time and the converter's CPU
+       times in the README
    * - R16
      - high
      - The first conversion after start read 68 for an ideal 8 with valid asserted, and a speed change left

@@ -109,6 +109,18 @@ vdd with outp, outn, phe_b and pho_b. Each instance is now moved after `select c
 On the L = 0.15 switches and the L = 0.35 preset pfets its metal1 is about 0.067 um2, under the 0.083 um2 of
 met1.6. The script now pads the single lower contacts and straps those of multi-finger devices.
 
+**Long wiring of the first floorplan.** With every trunk outside the widest row, the sense mirrors four rows
+from the sense pair and the v1 replica split between the top and bottom rows, Magic extracted 1671 fF of wiring.
+With that layout in the converter configuration (`signoff run signoff/timvra.toml` on commit 31426a4, extracted
+OTA), mdac_psrr read 29.3 dB against at least 40 dB at every corner and sample, mdac_kept 0.295% at ff_cold and
+mdac_settling 0.098% at ss_hot. The couplings of the two halves also differed (inn to v1p 5.5 fF against inp to
+v1n 0.3 fF, outp to vcm 10.0 fF against outn to vcm 3.1 fF). Each trunk now sits as close to the rows beside it as
+the trunks already placed allow, the replica sits in the load and sink rows beside the second stage it copies,
+the sense mirror row sits above the bias row, and channel tracks are at minimum width. The wiring is 1449 fF, and
+at tt mdac_kept reads 0.134% with the extracted OTA, as on the schematic, and mdac_psrr 60.8 dB. The kept residue
+follows v1ref more than the total wiring. Two intermediate layouts with 1470 fF and 1432 fF but about 62 fF on
+v1ref read 0.221% and 0.279%, so v1ref is the net to check first whenever the OTA is redrawn.
+
 **Tail current probes had no devices to read.** ota_loop, tail_boost and startup read the tail current through
 `@m` probes on xmtail, xmtba and xmtbb, which the extracted netlist does not have, because Magic renumbers its
 devices, and ngspice stopped. The tail_boost and startup benches now run through timvra/tail_bench.py, which finds
