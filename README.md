@@ -9,9 +9,12 @@ One MDAC does all the work. It samples the input, then amplifies its own residue
 comparators at plus and minus a quarter of the reference take a 1.5-bit decision after each step. Its amplifier
 is a fully differential two-stage Miller OTA with adaptive bias: a replica sense pair and two cross-connected
 current subtractors raise the first-stage tail while the differential input is large, so the MDAC slews fast
-while the quiescent current stays low. Switched-capacitor common-mode feedback holds the outputs at 0.9 V. A
-SystemVerilog sequencer counts the phases, registers every switch qualifier on the edge that starts its phase,
-and adds the eight decisions into the code.
+while the quiescent current stays low. Switched-capacitor common-mode feedback holds the outputs at 0.9 V, and
+in every sample phase the OTA is preset to its quiescent point, so each conversion starts balanced. The
+comparators decide in the short window after the early odd phase has taken the sampling capacitor off the
+summing node. A SystemVerilog sequencer counts the phases, registers every switch qualifier on the edge that
+starts its phase, and adds the eight decisions into the code. The OTA is drawn in Magic, and the converter's
+rows simulate its extracted netlist.
 
 ```
             vinp, vinn            vrefp  vcm  vrefn            ibias   speed
@@ -36,61 +39,139 @@ and adds the eight decisions into the code.
 
 ## Results
 
-Every row of the specification, from `signoff run signoff/timvra.toml` over the four locked corners (tt;
-ss at 1.62 V and -20 C or 105 C; ff at 1.98 V and -20 C), both speed modes where the row asks for them. The
-figure is the worst one over the row's corners, modes and mismatch samples, and all of them come from the
-schematic with estimated wire loads. Nothing is drawn or extracted yet. The same figures are produced by CI.
+Every row of the specification, from `signoff run signoff/timvra.toml` on commit 6395f59 over the four locked
+corners (tt; ss at 1.62 V and -20 C or 105 C; ff at 1.98 V and -20 C), both speed modes where the row asks for
+them. The figure is the worst one over the row's corners, modes and mismatch samples. Every row simulates the
+OTA's extracted layout, and the other blocks as schematics with estimated wire loads. Where a row moved by more
+than a tenth of its margin against the schematic, the schematic figure from `signoff sim --schematic` of the same
+commit stands beside it (the converter was not run on the schematic there). The clean-clone CI run on commit b2c20ee
+produced the same figures to the last digit.
 
-| Row | Figure | Limit | Margin | Worst at | Source |
-|---|---|---|---|---|---|
-| ota_gain | 70.09 dB | at least 66 dB | 4.09 dB | ss_hot, speed 1 | schematic |
-| tail_boost | 3.53 | at least 3 | 0.53 | ss_cold, speed 1 | schematic |
-| pm_quiescent | 82.0 deg | at least 55 deg | 27.0 deg | ff_cold, speed 1 | schematic |
-| pm_boosted | 64.0 deg | at least 55 deg | 9.0 deg | ff_cold, speed 1 | schematic |
-| pm_common_mode | 73.5 deg | at least 55 deg | 18.5 deg | tt, speed 1 | schematic |
-| startup_cm | 16.1 mV | at most 30 mV | 13.9 mV | ss_cold | schematic |
-| startup_tail | 0.18 % | at most 10 % | 9.82 % | ss_hot | schematic |
-| mdac_settling | 0.0196 % | at most 0.1 % | 0.080 % | ss_hot | schematic |
-| mdac_psrr | 58.8 dB | at least 40 dB | 18.8 dB | ss_hot, mismatch sample 1 | schematic |
-| dc_fast | 1 LSB | at most 2 LSB | 1 LSB | every corner | schematic |
-| dc_fast_typical | 1 LSB | at most 1 LSB | 0 LSB | tt | schematic |
-| dc_slow_typical | 1 LSB | at most 1 LSB | 0 LSB | tt | schematic |
-| dc_fast_mismatch | 1 LSB | at most 2 LSB | 1 LSB | every sample at tt | schematic |
-| offset (reported) | -1 to 2 LSB | within 128 LSB | 126 LSB | tt, mismatch sample 2 | schematic |
-| power_fast | 0.574 mW | at most 1.4 mW | 0.826 mW | tt | schematic |
-| power_slow | 0.170 mW | at most 0.4 mW | 0.230 mW | tt | schematic |
-| model_agreement | none | at most 1 LSB | pending | | model not built |
-| sndr | none | at least 45 dB | pending | | model not built |
-| sndr_mismatch | none | at least 45 dB | pending | | model not built |
-| sndr_ripple (stretch) | none | at least 47 dB | not measured | | model not built |
-| logic_bench | 0 failures | 0 | 0 | 4388 checks | RTL in Icarus |
-| logic_reset | 0 unknowns | 0 | 0 | | RTL in Icarus |
-| flow_drc, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast | none | 0 | pending | | flow not built |
+| Row | Figure | Limit | Margin | Worst at | Source | Schematic |
+|---|---|---|---|---|---|---|
+| ota_gain | 70.14 dB | at least 66 dB | 4.14 dB | ss_hot, speed 1 | extracted OTA |  |
+| tail_boost | 3.66 | at least 3 | 0.66 | ss_cold, speed 1 | extracted OTA |  |
+| pm_quiescent | 79.1 deg | at least 55 deg | 24.1 deg | ff_cold, speed 1 | extracted OTA | 82.9 deg (ff_cold, speed 1) |
+| pm_boosted | 61.7 deg | at least 55 deg | 6.7 deg | ff_cold, speed 1 | extracted OTA | 64.6 deg (ff_cold, speed 1) |
+| pm_common_mode | 70.1 deg | at least 55 deg | 15.1 deg | tt, speed 1 | extracted OTA | 74.0 deg (tt, speed 1) |
+| startup_cm | 15.6 mV | at most 30 mV | 14.4 mV | ss_cold | extracted OTA |  |
+| startup_tail | 0.079 % | at most 10 % | 9.92 % | ss_hot | extracted OTA |  |
+| mdac_settling | 0.084 % | at most 0.1 % | 0.016 % | ff_cold | extracted OTA | 0.022 % (ss_hot) |
+| mdac_psrr | 54.8 dB | at least 40 dB | 14.8 dB | ss_hot, mismatch sample 3 | extracted OTA | 57.6 dB (ss_hot, 2 samples a corner) |
+| dc_fast | 0 LSB | at most 2 LSB | 2 LSB | every corner | extracted OTA | |
+| dc_fast_typical | 0 LSB | at most 1 LSB | 1 LSB | tt | extracted OTA | |
+| dc_slow_typical | 0 LSB | at most 1 LSB | 1 LSB | tt | extracted OTA | |
+| dc_fast_mismatch | 1 LSB | at most 2 LSB | 1 LSB | tt, mismatch sample 3 | extracted OTA | |
+| offset (reported) | 0 to 2 LSB | within 128 LSB | 126 LSB | tt, mismatch sample 2 | extracted OTA | |
+| power_fast | 0.582 mW | at most 1.4 mW | 0.818 mW | tt | extracted OTA | |
+| power_slow | 0.171 mW | at most 0.4 mW | 0.229 mW | tt | extracted OTA | |
+| model_agreement | none | at most 1 LSB | pending | | model not built | |
+| sndr | none | at least 45 dB | pending | | model not built | |
+| sndr_mismatch | none | at least 45 dB | pending | | model not built | |
+| sndr_ripple (stretch) | none | at least 47 dB | not measured | | model not built | |
+| logic_bench | 0 failures | 0 | 0 | | RTL in Icarus | |
+| logic_reset | 0 unknowns | 0 | 0 | | RTL in Icarus | |
+| flow_drc, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast | none | 0 | pending | | flow not built | |
 
-The DC points read 9, 68, 128, 188 and 248 at tt in fast mode against ideal codes of 8, 68, 128, 188 and 248,
-and 9, 67, 128, 188 and 247 in slow mode. At every corner and in every mismatch sample the largest error is
-one code.
+The five DC points read 8, 68, 128, 188 and 248 at every corner in fast mode and at tt in slow mode, the ideal
+codes, and the first conversion after reset is one of them. The largest error with mismatch is one code
+(sample 3: 9, 68, 129, 189, 249).
 
-The project's own crossing configuration (`signoff run signoff/crossing.toml`, schematic) holds the OTA at ff
-and 105 C with the supply at 1.62 V and at 1.98 V, where an NMOS second stage would leave the input pair in
-triode.
+The project's own rows, from the same run, cover the repairs of the first landing's review:
+
+| Row | Figure | Limit | Margin | Worst at | Source | Schematic |
+|---|---|---|---|---|---|---|
+| speed_change | 0 LSB | at most 2 LSB | 2 LSB | tt and ss_cold | extracted OTA | |
+| mdac_kept | 0.235 % | at most 0.2 % | missed by 0.035 %, pending | ff_cold | extracted OTA | 0.222 % (ff_cold) |
+| mdac_kept_slow | 0.196 % | at most 0.2 % | 0.004 % | ff_cold | extracted OTA | 0.225 % (ff_cold) |
+| cm_excursion | 30.9 mV | at most 50 mV | 19.1 mV | ss_hot | extracted OTA | 23.2 mV (ss_hot) |
+| switch_stress | -0.65 V | at least 0 V | missed by 0.65 V, pending | tt | schematic | |
+| switch_stress_settled | 0 V | at least 0 V | 0 V | every corner | schematic | |
+| comparator_threshold | 0.080 V | at most 0.1 V | 0.020 V | ss_cold | schematic | |
+| comparator_offset | 8.54 mV sigma | at most 10 mV | 1.46 mV | tt, 8 samples | schematic | |
+
+Every row that is not met, and every part of the specification not built yet, is listed in `signoff/pending`.
+The behavioural model, the sequencer's OpenROAD flow and the datasheet are still to come.
+
+## The drawn OTA
+
+`layout/ota.tcl` draws the whole OTA in Magic from the kit's device generators, in rows of devices with a routing
+channel under each row and metal3 trunks at the sides. The input pair is common-centroid with dummies
+(dummy A B B A dummy), and so is the tail with the boost devices that join it (dummy A B A B T B A B A dummy), the
+two halves are mirrored side by side, and guard rings keep the clocked CMFB and preset switches apart from the pair.
+
+![OTA layout](doc/ota_layout.png)
+
+`signoff run signoff/ota.toml` (commit 6395f59) ends in SIGNOFF PASS:
+
+| Check | Result |
+|---|---|
+| DRC, KLayout and Magic | no violation |
+| LVS, Magic and netgen | 96 devices and 16 ports match |
+| ota_gain on the extracted netlist, both modes | 70.13 dB at worst (ss_hot, speed 1) against at least 66 dB, margin 4.13 dB |
+| area, wiring | 28579 um2, 1449 fF of extracted wiring capacitance |
+| planted fault crossed_input_pair | caught by LVS |
+
+The OTA bench of this configuration feeds the ib pin from the bench's own current source (20 uA fast, 5 uA slow)
+in place of the bias mirror, which is not drawn. The first floorplan extracted 1671 fF, and with it in the
+converter configuration mdac_psrr fell to 29.3 dB. The design notes keep that case.
+
+## Crossings
+
+`signoff run signoff/crossing.toml` (commit 31426a4, schematic) runs each block's short bench at the crossings of
+the specification's ranges: slow and cold (ss, 1.62 V, -20 C, with high and with low passives), fast and hot at
+both supplies (ff, 105 C, 1.62 V and 1.98 V), and passives against transistors (ss at 1.62 V and 105 C with low
+passives, ff at 1.98 V and -20 C with high passives).
 
 | Row | Figure | Limit | Margin | Worst at |
 |---|---|---|---|---|
-| ota_gain | 69.34 dB | at least 66 dB | 3.34 dB | ff, 105 C, 1.62 V, speed 1 |
-| pm_boosted | 65.2 deg | at least 55 deg | 10.2 deg | ff, 105 C, 1.98 V, speed 0 |
-| pair_headroom | 0.717 V | at least 0.15 V | 0.567 V | ff, 105 C, 1.62 V, speed 1 |
+| ota_gain | 68.82 dB | at least 66 dB | 2.82 dB | ff_hot_low, speed 0 |
+| pm_quiescent | 78.8 deg | at least 55 deg | 23.8 deg | ff_hot_low, speed 1 |
+| pm_boosted | 64.5 deg | at least 55 deg | 9.5 deg | ff_hot_high, speed 0 |
+| pm_common_mode | 71.1 deg | at least 55 deg | 16.1 deg | ss_hot_rc_low, speed 1 |
+| pair_headroom | 0.492 V | at least 0.15 V | 0.342 V | ss_cold, speed 1 |
+| tgate_vcm | 837 Ohm | at most 1 kOhm | 163 Ohm | ss_cold |
+| bootstrap_stress | -0.65 V | at least 0 V | missed, pending | tt |
+| bootstrap_stress_settled | 0 V | at least 0 V | 0 V | every corner |
+| comparator_threshold | 0.080 V | at most 0.1 V | 0.020 V | ss_cold |
+| comparator_decision | 1.39 ns | at most 2.2 ns | 0.81 ns | ss_cold_rc_low |
+| ladder_taps | 0.048 mV | at most 5 mV | 4.95 mV | ss_cold_rc_low |
+| ladder_resistance | 418 kOhm | at least 400 kOhm | 18 kOhm | ss_cold_rc_low |
+| bias_fast | 0.976 | 0.85 to 1.15 | 0.126 | ss_cold_rc_low |
+| bias_slow | 1.047 | 0.85 to 1.15 | 0.103 | ff_hot_high |
+| bias_fast_slow | 3.859 | 3.8 to 4.2 | 0.059 | ff_hot_high |
+| phase_gap | 1.48 ns | at least 1 ns | 0.48 ns | ff_cold_rc_high |
+| early_advance | 0.74 ns | at least 0.5 ns | 0.24 ns | ff_cold_rc_high |
+| enable_glitches | 0 | 0 | 0 | every corner |
+| enable_separation | 0.42 ns | at least 0 ns | 0.42 ns | ff_cold_rc_high |
+| mdac_settling | 0.042 % | at most 0.1 % | 0.058 % | ss_cold_rc_low |
+| mdac_cm_excursion | 23.6 mV | at most 50 mV | 26.4 mV | ss_cold_rc_low |
+| mdac_kept | 0.246 % | at most 0.2 % | missed, pending | ff_hot_low |
 
-Every row that is not met, and every part of the specification not built yet, is listed in `signoff/pending`.
-The behavioural model, the sequencer's OpenROAD flow, the OTA layout, the datasheet and three of the four
-planted faults are still to come.
+The crossing configuration simulates every block as a schematic.
+
+## Start-up and speed changes
+
+The output short of every sample phase also presets the OTA: ctrl is held on ib, both outputs on vcm, v1n and
+v1p on a copy of one second-stage half, and the boost is cleared. The sense capacitors of the CMFB therefore start
+each conversion at their balance point, and a start from any state recovers within one sample phase. The
+sequencer keeps the MDAC sampling while rst_n is low, so the preset acts all through reset.
+
+| Event | First right code | Shown by |
+|---|---|---|
+| rst_n released, bias and supply up | the first conversion, which starts at the third rising clock edge after the release; its code comes out at most 11.5 clock periods after the release (2.9 us in fast mode, 11.5 us in slow mode) | converter and converter_slow check their first conversion |
+| speed pin changed between two conversions | the first conversion after the change | speed_change row, fast to slow and back, tt and ss_cold |
+| supply ramped from 0 V with bias and clock running | output common mode within 30 mV of 0.9 V and tail current within 10% 5 us after a 10 us ramp | startup_cm and startup_tail rows |
+
+The wake-up time from a supply that is already up is therefore the reset synchronisation plus one conversion.
+The bias mirror needs no settling allowance beyond that at the locked corners (startup_tail).
 
 ## Running it
 
-The tools are those of the `chip` machine: ngspice 45, xschem, Icarus Verilog, Python 3.11 with NumPy and pytest,
-and `signoff`, the project's sign-off command. `signoff` judges what the project builds against the locked
-limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
-failure is on the list in `signoff/pending`.
+The tools are those of the `chip` machine: ngspice 45, xschem, Magic, netgen, KLayout, Icarus Verilog, Python
+3.11 with NumPy and pytest, and `signoff`, the project's sign-off command. `signoff` judges what the project builds
+against the locked limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
+means that every failure is on the list in `signoff/pending`.
 
 The whole converter at typical, in fast mode, with its five codes:
 
@@ -105,17 +186,26 @@ The tests of the measurement code:
 make test
 ```
 
-CI (`.ci/run`) installs what it needs, builds the netlists and the sequencer, runs the tests, runs
+The drawn OTA alone (DRC, LVS and its gain on the extracted netlist):
+
+```
+make all
+signoff run signoff/ota.toml
+```
+
+CI (`.ci/run`) installs what it needs, builds the netlists, the layout and the sequencer, runs the tests, runs
 `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
 
 ## Run times
 
-A whole `.ci/run` on a clean clone with an empty HOME took 1314 s (21 min 54 s) of wall time on this machine,
-with one thread in every ngspice run and signoff running up to eight simulations at once; CI prints its own
-wall time on its last line. Inside that run the converter's ngspice run at tt took 466 s of CPU in fast mode
-(12.5 us) and 967 s in slow mode (50 us), the longest single run. Run alone with `signoff sim`, before the
-decks set one thread, the fast-mode converter at tt took 203 s of CPU; that figure has not been taken again
-with one thread.
+A whole `.ci/run` on a clean clone of commit b2c20ee with an empty HOME took 2003 s (33 min 23 s) of wall time
+on this machine, with one thread in every ngspice run and signoff running up to eight simulations at once. CI
+prints its own wall time on its last line. That is over the 30 minutes aimed at, for two reasons: the converter
+rows now simulate the extracted OTA, which made the converter runs about 1.5 times slower (ota_gain 2.6 times,
+mdac_settle 1.4 times, measured at tt before the switch), and signoff starts the runs in the order of the locked
+rows, so the slow converter run, the longest one, starts about 8 minutes in although the configuration lists it
+first. Inside the CI run the converter's ngspice run at tt took 374 s of CPU in fast mode (11.1 us), 843 s in slow
+mode (44.5 us) and 334 s for the speed-change run.
 
 ## Runs outside CI
 
@@ -123,9 +213,9 @@ with one thread.
 
 | Target | What it runs | Result (schematic) |
 |---|---|---|
-| `make drivers-corners` | switch-driver timing against the phase generator at tt, ss_cold and ff_cold | smallest non-overlap gap 2.11, 3.08 and 1.48 ns, no glitch on any enable |
-| `make input-cm` | OTA benches at ss_cold with the input common mode at 0.85 V and 0.95 V | gain at least 70.44 dB, tail_boost at least 3.03, pm_boosted at least 69.5 deg |
-| `make crossing` | OTA gain and loop benches at ff and 105 C, 1.62 V and 1.98 V | as the crossing table above |
+| `make drivers-corners` | switch-driver timing against the phase generator at tt, ss_cold and ff_cold | smallest non-overlap gap 2.11, 3.08 and 1.48 ns, no glitch on any enable (first landing) |
+| `make input-cm` | OTA benches at ss_cold with the input common mode at 0.85 V and 0.95 V | gain at least 70.44 dB, tail_boost at least 3.03, pm_boosted at least 69.5 deg (first landing, not repeated since the preset and the load-boost cascode) |
+| `make crossing` | every block's short bench at every corner of the crossing configuration | as the crossing table above |
 
 ## Layout of the repository
 
@@ -133,9 +223,10 @@ with one thread.
 |---|---|
 | `xschem/` | leaf cells: ota, bias_mirror, bootstrap_switch, tgate, comparator, threshold_ladder, phase_generator |
 | `spice/` | hand-written levels above them: mdac, sub_adc, switch_drivers, sequencer (d_cosim wrapper), timvra |
+| `layout/` | the OTA's Magic script and the script that draws its picture |
 | `rtl/` | the sequencer and its self-checking Icarus bench |
-| `benches/` | ngspice decks, one for each transistor row of the specification, and the switch-driver timing run |
-| `timvra/` | measurement code and the whole-converter bench |
-| `tests/` | pytest tests of the measurement code, with their inputs in `tests/cases/`, and the planted fault's patch in `tests/faults/` |
-| `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | design review and design notes |
+| `benches/` | ngspice decks, one for each row, and the switch-driver timing run |
+| `timvra/` | measurement code, the whole-converter bench and the tail-current bench |
+| `tests/` | pytest tests of the measurement code, their inputs in `tests/cases/`, and the planted faults' patches in `tests/faults/` |
+| `signoff/` | the configurations, the locked limits and the pending list |
+| `doc/` | design review, design notes and the layout picture |

@@ -97,7 +97,7 @@ crossing configuration). The charge pfet MCHG, at L=0.15 with its gate and sourc
 **Ladder below 400 kOhm at the low resistor corner.** Eight 53 um segments of 0.35 um high-resistance poly gave
 430 kOhm at tt but 347 kOhm with ss devices and low passives at -20 C (threshold_ladder bench, crossing
 configuration). The kit's low resistor corner takes 19% off the sheet resistance, and the 400 kOhm had been met at
-typical only. The segments are now 64 um long, which gave 418 kOhm at that corner in a scratch netlist.
+typical only. The segments are now 64 um long, and `signoff run signoff/crossing.toml` (commit 31426a4) gives 418 kOhm at that corner.
 
 ## OTA layout
 
