@@ -42,6 +42,8 @@ xdut vdd 0 vinp vinn vrefp vrefn vcm outp outn iota phe phe_b pho pho_b
 * sub-ADC input as the load
 xload vdd 0 clk phoe phe_b outp outn vrefp vrefn hi hi_b lo lo_b sub_adc
 
+* timvra/tail_bench.py writes in the tail devices of the netlist being simulated, so {tail_saves}
+* and {tail_current} stand for the schematic's Mtail, Mtba and Mtbb or the layout's fingers alike
 .control
 save v(outp) v(outn) {tail_saves}
 

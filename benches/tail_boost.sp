@@ -60,6 +60,8 @@ lhold hold xdut.ctrl 1e9
 .option rshunt=1e12
 .nodeset v(iota)=0.7 v(xdut.ctrl)=0.7 v(outp)=0.9 v(outn)=0.9 v(xdut.v1n)=1 v(xdut.v1p)=1 v(xdut.tail)=0.3
 
+* timvra/tail_bench.py writes in the tail devices of the netlist being simulated, so {tail_saves}
+* and {tail_current} stand for the schematic's Mtail, Mtba and Mtbb or the layout's fingers alike
 .control
 save v(outp) v(outn) v(xdut.v1p) v(xdut.v1n) {tail_saves}
 let tstep = 1n

@@ -6,13 +6,12 @@ Run by signoff as a command bench: python3 -m timvra.converter fast|slow|speed
 import os
 import resource
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from timvra import measure
+from timvra import measure, ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 FAST, SLOW = (250e-9, 1), (1000e-9, 0)
@@ -20,7 +19,6 @@ CENTRES = [8, 68, 128, 188, 248]
 # The speed-change run: a fast conversion, a slow one and a fast one again, with the speed pin and the
 # clock changed at the edge that starts each new conversion
 SPEED_CHANGE = [(FAST, 188), (SLOW, 68), (FAST, 188)]
-FAILURE = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|^\s*error:|simulation\(s\) aborted|Timestep too small|Unable to open")
 # rst_n rises here, and the first conversion starts at the third rising edge
 RELEASE_PERIODS = 1.25
 FIRST_EDGE = 3
@@ -179,11 +177,7 @@ def main(arguments):
     top = folder / "timvra_flat.spice"
     top.write_text(link_cosim(flatten(ROOT / "spice" / "timvra.spice"), folder))
     (folder / "converter.sp").write_text(deck(mode, vdd, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], top))
-    done = subprocess.run(["ngspice", "-b", "converter.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "converter.log").write_text(done.stdout + done.stderr)
-    failures = [line for line in (done.stdout + done.stderr).splitlines() if FAILURE.search(line)]
-    if done.returncode != 0 or failures:
-        print(f"ngspice failed (exit code {done.returncode}, {failures[:1]}); see {folder / 'converter.log'}", file=sys.stderr)
+    if ngspice.run(folder, "converter.sp", "converter.log") is None:
         return 1
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     result = figures(measure.read_wrdata(folder / "converter.txt"), mode, vdd)

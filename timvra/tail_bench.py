@@ -5,12 +5,12 @@ Run by signoff as a command bench: python3 -m timvra.tail_bench DECK INSTANCE
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
+from timvra import ngspice
+
 ROOT = Path(__file__).resolve().parent.parent
-FAILURE = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|^\s*error:|simulation\(s\) aborted|Timestep too small|Unable to open")
 
 
 class NetlistError(Exception):
@@ -74,12 +74,8 @@ def main(arguments):
         print(f"{deck_path}: {error}", file=sys.stderr)
         return 1
     (folder / "run.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / "run.log").write_text(log)
-    failures = [line for line in log.splitlines() if FAILURE.search(line)]
-    if done.returncode != 0 or failures:
-        print(f"ngspice failed (exit code {done.returncode}, {failures[:1]}); see {folder / 'run.log'}", file=sys.stderr)
+    log = ngspice.run(folder, "run.sp", "run.log")
+    if log is None:
         return 1
     for line in log.splitlines():
         if re.match(r"^\s*[A-Za-z_]\w*\s*=\s*\S+\s*$", line):

@@ -35,6 +35,13 @@ had about 1 V across it. The CMFB had to give up 7 of the 10 uA that it puts int
 do it. A cascode at the input pair's current density with its gate on vcm (Mqc) now holds Mqa and Mqb at the
 tail's drain voltage. The boosted output common mode then read 0.889 V at tt and 0.897 V at ss_cold.
 
+**Kept residue short at ff (open).** The residue kept after a d = +-1 step comes out about 1.1 mV short of
+2 Vo - d Vref at ff_cold (0.235%, 0.222% on the schematic) and at ff, 1.62 V and 105 C with low passives (0.246%,
+schematic), while the d = 0 step stays within 0.07% (mdac_settle, `signoff run` on commits 6395f59 and 31426a4).
+The loss therefore follows the reference path, as if the reference reached Cs 1.1 mV low. At 105 C the off-state
+leakage of the LVT switches on Cs's bottom plate through the reference transmission gate would do it, but at
+-20 C it would not, so the cause is not found yet.
+
 ## Sub-ADC
 
 **Comparator kickback left charge on Cs.** The comparators evaluated on the rising clock edge, 1 to 2 ns before
