@@ -200,7 +200,8 @@ CI (`.ci/run`) installs what it needs, builds the netlists, the layout and the s
 
 A whole `.ci/run` on a clean clone of commit b2c20ee with an empty HOME took 2003 s (33 min 23 s) of wall time
 on this machine, and 1569 s (26 min 9 s) on commit fa254ce, with the same figures, with one thread in every ngspice run and signoff running up to eight simulations at once. CI
-prints its own wall time on its last line. That is over the 30 minutes aimed at, for two reasons: the converter
+prints its own wall time on its last line. The first run is over the 30 minutes aimed at and the second close to
+them, for two reasons: the converter
 rows now simulate the extracted OTA, which made the converter runs about 1.5 times slower (ota_gain 2.6 times,
 mdac_settle 1.4 times, measured at tt before the switch), and signoff starts the runs in the order of the locked
 rows, so the slow converter run, the longest one, starts about 8 minutes in although the configuration lists it
