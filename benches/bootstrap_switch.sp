@@ -76,13 +76,13 @@ vsettled settled 0 pwl(0 1 {lead-1n} 1 {lead} 0 {lead+20n} 0 {lead+20n+edge} 1
 + {hold_start+hold-1n} 1 {hold_start+hold} 0 {hold_start+hold+20n} 0 {hold_start+hold+20n+edge} 1)
 
 .save v(settled) v(vdd) v(a) v(b) v(load_source) v(en) v(en_b)
-+ v(xdut.gate) v(xdut.top) v(xdut.bot) v(xdut.ctl) v(xdut.mid)
++ v(xdut.gate) v(xdut.top) v(xdut.bot) v(xdut.ctl) v(xdut.mid) v(xdut.en_bd)
 
 .control
 tran 0.05n $&stop
 
 * Terminal pairs of every thin-oxide device. MCAS is thick oxide and is left out. Pairs of two
-* logic nets (en, en_b, vdd, vss) are left out too, because they carry the kit driver's own swing,
+* logic nets (en, en_b, en_bd and the node between its two inverters, vdd, vss) are left out too, because they carry the kit driver's own swing,
 * as at every gate that it drives. Junctions to the substrate are far below their breakdown.
 let ms_gs = v(xdut.gate) - v(a)
 let ms_gd = v(xdut.gate) - v(b)
@@ -90,7 +90,7 @@ let ms_ds = v(b) - v(a)
 let min_gs = v(xdut.gate) - v(xdut.bot)
 let min_gd = v(xdut.gate) - v(a)
 let min_ds = v(a) - v(xdut.bot)
-let mbot_gd = v(en_b) - v(xdut.bot)
+let mbot_gd = v(xdut.en_bd) - v(xdut.bot)
 let mbot_ds = v(xdut.bot)
 let mchg_gs = v(xdut.gate) - v(xdut.top)
 let mchg_gd = v(xdut.gate) - v(vdd)

@@ -38,9 +38,20 @@ tail's drain voltage. The boosted output common mode then read 0.889 V at tt and
 **Kept residue short at ff (open).** The residue kept after a d = +-1 step comes out about 1.1 mV short of
 2 Vo - d Vref at ff_cold (0.235%, 0.222% on the schematic) and at ff, 1.62 V and 105 C with low passives (0.246%,
 schematic), while the d = 0 step stays within 0.07% (mdac_settle, `signoff run` on commits 6395f59 and 31426a4).
-The loss therefore follows the reference path, as if the reference reached Cs 1.1 mV low. At 105 C the off-state
-leakage of the LVT switches on Cs's bottom plate through the reference transmission gate would do it, but at
--20 C it would not, so the cause is not found yet.
+Saved waveforms of mdac_settle at ff_cold (extracted OTA) split the loss in two. About half is lost in the amplify
+phase, 0.54 to 0.61 mV against 0.32 mV for d = 0, of which 0.22 mV is the finite gain (the summing nodes sit
+0.105 mV apart for 0.46 V out). The other 0.46 mV is lost in the first 15 ns of the resampling phase, when Cs's
+bottom plate jumps from the reference to the output: the outputs move by 0.3 V, the summing nodes by +-0.19 V,
+and the voltage across Cf, whose top plate only meets gates there, ends 0.46 mV different with the sign of d,
+against 0.01 mV for d = 0. It is not the reference reaching Cs short, as first supposed: the reference at Cs's
+bottom plate settles to within 10 uV. Three attempts are recorded. The floorplan with less wiring on v1ref (see the
+OTA layout) took the extracted figure from 0.295% to 0.235%. Variants of the bootstrapped switch, which carries the
+flip and resampling paths, moved the d = -1 step between 0.151% and 0.223% and the d = +1 step between 0.215% and
+0.235%, never both under 0.2%. The bench's 0.5 ns step was checked by rerunning the same deck at 0.05 ns and
+0.02 ns and with gear integration: the figure converges to about 0.217%, so 0.02% of it was numerical and the rest
+is the circuit. The first stage's boost nodes (difa, difb) end the resampling phase 1.7 and -4.2 mV from where
+the amplify phase left them, with the sign of d, so the adaptive bias's slow recovery from the kick is the next
+suspect; it is not mended yet.
 
 ## Sub-ADC
 
@@ -92,7 +103,18 @@ Ron (135 Ohm at ss_cold, 207 Ohm at ss_hot), the gate-source voltage and the 7.5
 only by a weak MBOT, so it follows the top plate down to about -0.5 V. MKICK then pulls ctl to -0.6 V, and MUP and
 MKICK see 2.1 to 2.6 V for a few hundred ps at every corner. Part of it is a crowbar through MOFF, because en rises
 before en_b falls. Gating MKICK from an inverter of en_b, a wider MIN, a narrower MTOP, a delayed MBOT and a series
-MOFF gated by ctl each left it above 2 V.
+MOFF gated by ctl each left it above 2 V. A saved waveform at tt showed why the delayed MBOT had not helped: a W=1
+MBOT cannot sink the top plate's first dump into the gate, and its delay was shorter than that dump. MBOT is now
+W=6 on en_bd, en_b delayed by two inverters whose second pulls down through an L=1 device (about 0.3 ns at tt),
+and MKICK is at L=0.5, so ctl falls over a few hundred ps and MTOP opens gradually. The bottom plate then stays
+within 0.05 V of vss and the stress figure went from -0.650 to -0.086 V at tt (-0.070 ss_cold, -0.071 ff_cold,
+-0.099 ss_hot; `signoff sim signoff/timvra.toml bootstrap_switch --schematic` at each corner), and -0.068 to
+-0.099 V at the crossings. What is left is edge feedthrough of 50 to 100 mV for under 100 ps: ctl or en_bd pushed
+above the supply by the rising edge of their own drivers' inputs, as the kit driver's own en overshoots to
+1.856 V. Three ways to cut it were tried: 8 fF of gate capacitance on ctl (-0.048 V, but the extra load on the
+flip switches moved mdac_settling at ff_cold with the extracted OTA from 0.084% to 0.101%, over its limit, so it
+was dropped), a wider MBOT (W=3 to 6, the worst pair moves from mbot_gd to mtop_gd), and a pull-in of bot from
+the input through an nfet gated by en (-0.50 V: bot then rises before the gate and the charge pfet sees 2.3 V). The row stays open with its best figure, -0.099 V.
 
 **Boosted gate drooped at fast and hot.** Over the 7.5 us slow-mode hold the gate-source voltage fell by 481 mV at
 ff, 105 C and 1.62 V (1.49 V to 0.89 V, Ron 419 Ohm at the end), against 4 mV at tt (bootstrap_switch bench,
