@@ -136,9 +136,12 @@ and each repair has a row of its own or a bench that covers it.
      - medium
      - The bootstrapped switch's thin-oxide cascode held the input plus a threshold, about 2.0 V at 1.35 V
        input at ff_cold.
-     - The cascode MCAS is an nfet_g5v0d10v5.
+     - The cascode MCAS is an nfet_g5v0d10v5. At turn-on the bottom plate fell to -0.5 V, so MUP and MKICK saw
+       up to 2.45 V. A wider MBOT on a delayed en_b now holds it through the top plate's first dump, and a
+       longer MKICK opens MTOP gradually.
      - switch_stress_settled row (bootstrap_switch bench, every corner). The switch_stress row, which counts
-       the turn-on transitions too, is still missed and listed in the pending list
+       the transitions too, went from -0.65 to -0.10 V and is still missed (50 to 100 mV of edge feedthrough
+       above the supply for under 100 ps), so it stays in the pending list
    * - R14
      - medium
      - The load boost (14 units) did not match the tail boost (16 units), and the output common mode dipped
@@ -168,6 +171,8 @@ and each repair has a row of its own or a bench that covers it.
    * - R17
      - medium
      - The comparator thresholds followed the output common mode (0.344 V at 0.80 V, 0.135 V at 1.0 V).
-     - The signal and reference pairs have current-source tails of their own, with LVT pairs.
+     - The pairs are LVT at W=1 and L=1 on the shared triode tail, whose larger overdrive makes the two
+       pairs' gains differ less with the common mode. Current-source tails of their own met the sweep but tied
+       on large inputs, so they were dropped.
      - comparator_threshold row (comparator bench, both thresholds within 0.1 V of +-Vref/4 for output common
        modes of 0.80 to 1.00 V, every corner)
