@@ -13,7 +13,7 @@ NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 XSCHEM := HOME=$(abspath $(BUILD))/home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	--tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(abspath xschem)'
 
-.PHONY: all netlists rtl layout test signoff runs drivers-corners input-cm crossing clean
+.PHONY: all netlists rtl layout flow test signoff runs drivers-corners input-cm crossing clean
 
 all: netlists rtl layout
 
@@ -45,6 +45,10 @@ rtl: $(BUILD)/rtl/timvra_sequencer.vvp
 $(BUILD)/rtl/timvra_sequencer.vvp: rtl/timvra_sequencer.sv
 	mkdir -p $(BUILD)/rtl
 	iverilog -g2012 -s timvra_sequencer -o $@ $<
+
+# Sequencer through the stock OpenROAD flow in build/flow, which also renews the wrapper's output delay
+flow:
+	flow/run.sh --update
 
 test: all
 	python3 -m pytest -q tests

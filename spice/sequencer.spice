@@ -1,5 +1,7 @@
 * Timvra sequencer RTL under d_cosim, with kit cells on its pins
 
+.include $ROOT/spice/sequencer_delay.spice
+
 .subckt sequencer vdd vss clk rst_n hi lo q_samp q_amp sel_pos sel_zero sel_neg
 + code0 code1 code2 code3 code4 code5 code6 code7 valid
 
@@ -13,18 +15,13 @@ ainputs [clk_in rst_n_in hi_in lo_in] [clk_d rst_n_d hi_d lo_d] receiver
 .model receiver adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 
 * RTL
-* The output delay is the kit flip-flop's clock-to-output at ss, -40 C and 1.60 V with a
-* light load. It is kept at every corner because only a late qualifier can upset the switch
-* enables, never an early one.
-* Rule for the routed sequencer (its flow is not built yet): a qualifier registered on the edge
-* that starts its phase must arrive before the phase generator opens that phase, so the flow's
-* maximum clock-to-output constraint on q_samp, q_amp and sel_* comes from the phase generator's
-* non-overlap gap at each corner (drivers_timing prints it as phase_gap_ns), and this delay is then set
-* to the routed design's worst clock-to-output, in the driver run and the converter benches alike.
+* The output delay is the routed sequencer's worst clock-to-output at the slow library corner,
+* which the sequencer's flow writes. It is kept at every corner because only a late qualifier can
+* upset the switch enables, never an early one.
 alogic [clk_d rst_n_d hi_d lo_d]
 + [q_samp_d q_amp_d sel_pos_d sel_zero_d sel_neg_d
 + code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d valid_d] sequencer_rtl
-.model sequencer_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/timvra_sequencer.vvp"] delay=0.8n
+.model sequencer_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/timvra_sequencer.vvp"] delay={sequencer_clock_to_output}
 
 aoutputs [q_samp_d q_amp_d sel_pos_d sel_zero_d sel_neg_d
 + code0_d code1_d code2_d code3_d code4_d code5_d code6_d code7_d valid_d]
