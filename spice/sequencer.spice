@@ -15,13 +15,14 @@ ainputs [clk_in rst_n_in hi_in lo_in] [clk_d rst_n_d hi_d lo_d] receiver
 .model receiver adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 
 * RTL
-* The output delay is the routed sequencer's worst clock-to-output at the slow library corner,
-* which the sequencer's flow writes. It is kept at every corner because only a late qualifier can
-* upset the switch enables, never an early one.
+* The output delay is the routed sequencer's worst clock-to-output from its flow, at the library
+* corner nearest the simulated supply (1.60 V, 1.80 V or 1.95 V). The slow figure at every corner
+* makes en_cso glitch at tt and ff_cold, because the phase generator is faster there and the drivers'
+* bridge between P1 and P2 needs q_samp to fall while pho is still high.
 alogic [clk_d rst_n_d hi_d lo_d]
 + [q_samp_d q_amp_d sel_pos_d sel_zero_d sel_neg_d
 + code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d valid_d] sequencer_rtl
-.model sequencer_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/timvra_sequencer.vvp"] delay={sequencer_clock_to_output}
+.model sequencer_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/timvra_sequencer.vvp"] delay={vdd < 1.7 ? sequencer_clock_to_output_slow : vdd < 1.9 ? sequencer_clock_to_output_typical : sequencer_clock_to_output_fast}
 
 aoutputs [q_samp_d q_amp_d sel_pos_d sel_zero_d sel_neg_d
 + code0_d code1_d code2_d code3_d code4_d code5_d code6_d code7_d valid_d]
