@@ -29,7 +29,8 @@ set_false_path -from [get_ports rst_n]
 # Each qualifier must settle inside the phase generator's smallest non-overlap gap at that corner
 # (switch-driver run: 3.08 ns at ss_cold, 2.11 ns at tt, 1.48 ns at ff_cold). The budget counts from the clk port,
 # so the clock tree's latency is inside it. The flow times both corners against one SDC and takes the
-# smaller gap there, while the sign-off sessions load one corner each and set timvra_corner.
+# smallest gap there, while the sign-off sessions load one corner each and set timvra_corner. The
+# flow's own slack at the slow corner can therefore be negative, and it is not one of the figures.
 set gap_ns [dict create slow 3.08 typical 2.11 fast 1.48]
 if {[info exists ::timvra_corner]} {
   set budget [dict get $gap_ns $::timvra_corner]
