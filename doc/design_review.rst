@@ -89,7 +89,11 @@ The last column names the test or run that covers the finding, or the part that 
        input of every conversion, while every row still passes.
      - The flow's output constraint must come from the phase generator's window at each corner, and the same
        delay must be applied to the sequencer's outputs in the driver run and the converter benches.
-     - not built yet: the sequencer's flow is listed in the pending list with this rule
+     - flow_setup_slow and flow_setup_fast, whose output budgets are the smallest non-overlap gap at each
+       corner (3.08 ns slow, 1.48 ns fast), run by CI. Routed worst clock-to-output 2.26 ns slow and 0.66 ns
+       fast (q_samp), slack 0.82 ns at both. The d_cosim wrapper takes the routed figure of the library corner
+       nearest the simulated supply, and drivers_timing at every crossing corner gives no glitch and a
+       qualifier margin of at least 2.05 ns
    * - S2
      - medium
      - An NMOS common-source second stage sets the first-stage output at VGS2, so the NMOS input pair has

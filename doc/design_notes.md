@@ -196,3 +196,18 @@ advance at ff_cold. The last two stages are now L = 0.95 um and the first two L 
 
 **Slow complement edges.** Minimum inverters on the complements of the 26 um vcm switches gave 0.39 ns edges at
 tt. Those complements use inv_4.
+
+**Slow clock-to-output at every corner glitched en_cso.** With the routed sequencer's slow-corner clock-to-output
+(2.26 ns) in the d_cosim wrapper at every corner, en_cso and en_cso_b glitched three times each at tt and at
+ff_cold (drivers_timing), and not at ss_cold. The term q_samp_odd & (pho | !q_samp) bridges P1 and P2 only if
+q_samp falls while pho is still high, and the phase generator drops pho about 2.2 ns after the clock edge at tt
+and 1.5 ns at ff_cold. The wrapper now takes the routed clock-to-output of the library corner nearest the
+simulated supply (2.26 ns at 1.62 V, 1.02 ns at 1.8 V, 0.66 ns at 1.98 V), and every crossing corner runs
+without a glitch.
+
+## Sequencer flow
+
+**The flow repairs against one SDC.** The stock flow times its slow and fast corners in one session, so its SDC
+takes the smallest gap (1.48 ns) at both, and its own slow-corner slack reads -0.78 ns. The flow rows come from
+one session per corner with that corner's own gap.
+
