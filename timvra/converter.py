@@ -1,17 +1,20 @@
-"""Whole-converter bench: five DC inputs through the transistor-level macro, codes and power.
+"""Whole-converter bench: five DC inputs through the transistor-level macro, codes and power, and in
+fast mode the behavioural model's codes for the same inputs.
 
 Run by signoff as a command bench: python3 -m timvra.converter fast|slow|speed
 """
 
+import dataclasses
 import os
-import resource
 import re
+import resource
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from timvra import measure, ngspice
+from timvra import blocks, measure, model, ngspice
+from timvra.ngspice import flatten
 
 ROOT = Path(__file__).resolve().parent.parent
 FAST, SLOW = (250e-9, 1), (1000e-9, 0)
@@ -61,18 +64,6 @@ def stimulus(conversions):
             change = starts[index] + EDGE
             speed += [(change, conversions[index - 1][0][1]), (change + EDGE, conversions[index][0][1])]
     return clock, speed, vin, starts, rise - periods[-1] / 2
-
-
-def flatten(path):
-    """A SPICE file with its relative includes read in, as ngspice would, and $ROOT filled in."""
-    lines = []
-    for line in path.read_text().splitlines():
-        match = re.match(r"(?i)^\.include\s+['\"]?([^'\"\s]+)", line)
-        if match and not match[1].startswith(("/", "$")):
-            lines += flatten(path.parent / match[1]).splitlines()
-        else:
-            lines.append(line.replace("$ROOT", str(ROOT)))
-    return "\n".join(lines) + "\n"
 
 
 def link_cosim(text, folder):
@@ -182,13 +173,43 @@ def main(arguments):
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     result = figures(measure.read_wrdata(folder / "converter.txt"), mode, vdd)
     conversions = plan(mode)
-    for index, (volts, code) in enumerate(zip(input_volts([code for _, code in conversions]), result.pop("codes"))):
+    volts = input_volts([code for _, code in conversions])
+    codes = result.pop("codes")
+    for index, (vin, code) in enumerate(zip(volts, codes)):
         print(f"code{index} = {code}")
-        print(f"vin{index}_mv = {volts * 1e3:.3f}")
+        print(f"vin{index}_mv = {vin * 1e3:.3f}")
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
     print(f"ngspice_cpu_s = {cpu:.0f}")
+    if mode != "fast":
+        return 0
+
+    return report_model_agreement(volts, codes, blocks.Runner(), cpu)
+
+
+def report_model_agreement(volts, codes, runner, cpu_before):
+    """The model's own block runs at this corner, then its codes for the same inputs against the transistors'."""
+    try:
+        parameters, _ = runner.parameters(ripple=False)
+        model_codes, error = model_agreement(volts, codes, parameters)
+    except measure.MeasurementError as failure:
+        print(f"model agreement failed: {failure}", file=sys.stderr)
+        return 1
+    for index, code in enumerate(model_codes):
+        print(f"model_code{index} = {code}")
+    print(f"model_error_lsb = {error:.6g}")
+    print(f"model_block_cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - cpu_before:.0f}")
     return 0
+
+
+def model_agreement(volts, codes, parameters):
+    """The model's codes for the DC inputs, without noise as in a transient run, and the largest
+    difference from the transistor codes."""
+    if len(volts) != len(codes) or not codes:
+        raise measure.MeasurementError(f"{len(volts)} inputs and {len(codes)} transistor codes")
+    static = dataclasses.replace(parameters, thermal_noise=False)
+    model_codes = [int(code) for code in model.convert(volts, static)]
+    return model_codes, float(max(abs(ours - theirs) for ours, theirs in zip(model_codes, codes)))
 
 
 if __name__ == "__main__":
