@@ -48,15 +48,23 @@ cw_out_n outn 0 10f
 * Sub-ADC on the outputs, comparators in reset as in an even phase
 xsub_adc vdd 0 vdd 0 0 outp outn vrefp vrefn hi hi_b lo lo_b sub_adc
 
-* The summing nodes float in hold, so a 1 GH path from each output sets their operating point and is
-* open from well below the band. The SC CMFB leaves ctrl without a DC path, and the bench closes it at
-* DC only with the CMFB's steady-state law, as the loop bench does.
-lfb_p outp sum_p 1e9
-lfb_n outn sum_n 1e9
+* The summing nodes float in hold, so 1 GH paths set their operating point and are open from well below
+* the band. Each summing node sits on vcm through 1 kOhm and takes 1/11 of its output through 10 kOhm,
+* because a unity path from the output also has a stable state with every node at 0 V. The SC CMFB
+* leaves ctrl without a DC path, and the bench closes it at DC only with the CMFB's steady-state law,
+* as the loop bench does.
+lfb_p outp fb_out_p 1e9
+lfb_n outn fb_out_n 1e9
+rfb_p fb_out_p fb_sum_p 10k
+rfb_n fb_out_n fb_sum_n 10k
+rset_p vcm fb_sum_p 1k
+rset_n vcm fb_sum_n 1k
+lsum_p fb_sum_p sum_p 1e9
+lsum_n fb_sum_n sum_n 1e9
 bhold hold 0 v = max(v(iota), 0.4) + 0.5*v(outp) + 0.5*v(outn) - v(vcm)
 lhold hold xota.ctrl 1e9
 
-.nodeset v(outp)=0.9 v(outn)=0.9 v(xota.v1n)=1 v(xota.v1p)=1 v(xota.tail)=0.3 v(xota.ctrl)=0.7 v(iota)=0.7
+.nodeset v(outp)=0.9 v(outn)=0.9 v(sum_p)=0.9 v(sum_n)=0.9 v(xota.v1n)=1 v(xota.v1p)=1 v(xota.tail)=0.3 v(xota.ctrl)=0.7 v(iota)=0.7
 
 * Differential output noise from 1 kHz to 10 GHz. Cs takes this noise when it leaves the output at the
 * end of each even phase.

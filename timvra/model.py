@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from timvra.measure import CENTRE_SHIFT, LSB, MeasurementError, ideal_code
+from timvra.measure import CENTRE_SHIFT, LSB, MeasurementError
 
 VREF = 0.8
 THRESHOLD = VREF / 4
@@ -172,10 +172,6 @@ def noise_estimate(parameters):
 
 
 def centre_codes(codes):
-    """The input at the centre of each code, for DC points."""
+    """The input at the centre of each code."""
     return (np.asarray(codes, float) - CENTRE_SHIFT) * LSB
 
-
-__all__ = ["Parameters", "VREF", "THRESHOLD", "convert", "sample", "decide", "resample", "amplify", "settle",
-           "code", "sndr_db", "enob", "ramp", "linearity", "missing_codes", "noise_estimate", "coherent_sine",
-           "centre_codes", "ideal_code", "kt_over_c"]
