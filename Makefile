@@ -13,7 +13,7 @@ NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 XSCHEM := HOME=$(abspath $(BUILD))/home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	--tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(abspath xschem)'
 
-.PHONY: all netlists rtl layout test signoff runs drivers-corners input-cm crossing clean
+.PHONY: all netlists rtl layout test signoff datasheet runs drivers-corners input-cm crossing clean
 
 all: netlists rtl layout
 
@@ -51,6 +51,13 @@ test: all
 
 signoff: all
 	signoff run signoff/timvra.toml
+
+# Datasheet plots from short bench runs at tt, and the OTA schematic's picture. The power plot adds the
+# converter's rows where a signoff run of signoff/timvra.toml has left them in build/signoff/timvra.
+datasheet: all
+	python3 xschem/ota_png.py
+	$${PYTHON_EXE:-python3} layout/ota_png.py
+	python3 doc/plots.py
 
 # Runs outside CI, each kept in build/runs/ and recorded in doc/design_review.rst
 runs: drivers-corners input-cm crossing
