@@ -91,7 +91,8 @@ The project's own rows, from the same run, cover the repairs of the first landin
 | comparator_offset | 8.54 mV sigma | at most 10 mV | 1.46 mV | tt, 8 samples | schematic | |
 
 Every row that is not met, and every part of the specification not built yet, is listed in `signoff/pending`.
-The behavioural model, the sequencer's OpenROAD flow and the datasheet are still to come.
+The behavioural model and the sequencer's OpenROAD flow are still to come. The datasheet (`doc/datasheet.md`)
+holds these results for an integrator, with their model and flow cells pending.
 
 ## The drawn OTA
 
@@ -180,6 +181,12 @@ make all
 signoff sim signoff/timvra.toml converter --corner tt --samples 0
 ```
 
+The datasheet's plots, from short runs at tt (a few minutes), and the OTA schematic's picture:
+
+```
+make datasheet
+```
+
 The tests of the measurement code:
 
 ```
@@ -222,7 +229,7 @@ mode (44.5 us) and 334 s for the speed-change run.
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf cells: ota, bias_mirror, bootstrap_switch, tgate, comparator, threshold_ladder, phase_generator |
+| `xschem/` | leaf cells: ota, bias_mirror, bootstrap_switch, tgate, comparator, threshold_ladder, phase_generator, and the script that draws the OTA schematic's picture |
 | `spice/` | hand-written levels above them: mdac, sub_adc, switch_drivers, sequencer (d_cosim wrapper), timvra |
 | `layout/` | the OTA's Magic script and the script that draws its picture |
 | `rtl/` | the sequencer and its self-checking Icarus bench |
@@ -230,4 +237,4 @@ mode (44.5 us) and 334 s for the speed-change run.
 | `timvra/` | measurement code, the whole-converter bench and the tail-current bench |
 | `tests/` | pytest tests of the measurement code, their inputs in `tests/cases/`, and the planted faults' patches in `tests/faults/` |
 | `signoff/` | the configurations, the locked limits and the pending list |
-| `doc/` | design review, design notes and the layout picture |
+| `doc/` | datasheet, design review, design notes, the plot script and its plots, and the OTA's layout and schematic pictures |

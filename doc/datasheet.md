@@ -1,0 +1,223 @@
+# Timvra datasheet
+
+Timvra is an 8-bit cyclic ADC hard macro for SKY130. It converts a differential input of 1.6 Vpp full scale at 500
+kS/s from a 4 MHz clock, or at 125 kS/s from a 1 MHz clock with a quarter of the bias current when the speed pin is
+low. It runs from one shared 1.8 V rail (1.62 V to 1.98 V) over -20 C to 105 C, and it is meant for on-die voltage
+and thermal-diode telemetry beside switching core logic.
+
+A single MDAC does the whole conversion. It samples the input on its capacitors, then amplifies its own residue
+seven times, and two StrongARM comparators at plus and minus a quarter of the reference take a 1.5-bit decision
+after each step. A sequencer adds the eight decisions into the code, and the overlap between steps corrects
+comparator offsets up to a quarter of the reference. The MDAC's amplifier is a two-stage Miller OTA with adaptive
+bias. A replica sense pair raises the first-stage tail only while the differential input is large, so the amplifier
+slews fast while its quiescent current stays low. Switched-capacitor common-mode feedback holds the outputs at vcm,
+and the OTA is preset to its quiescent point in every sample phase, so each conversion starts from the same state.
+
+## Pins
+
+| Pin | Direction | Level | Source in the testbenches | Function |
+|---|---|---|---|---|
+| vdda, vssa, vddd, vssd | supply | 1.62 V to 1.98 V | 1 Ohm | analog and digital supply and ground, joined outside the macro to the shared 1.8 V rail |
+| vinp, vinn | in | 0.5 V to 1.3 V, common mode 0.9 V within 50 mV | 1 kOhm per side | differential input, full scale vinp - vinn = -0.8 V to +0.8 V |
+| vrefp, vrefn | in | 1.3 V and 0.5 V | 100 Ohm each | references, 4 pF of MIM decoupling inside the macro on each |
+| vcm | in | 0.9 V | 100 Ohm | common-mode reference, 4 pF of MIM decoupling inside the macro |
+| ibias | in | 10 uA into the pin | 10 uA with 10 MOhm in parallel | bias current for the whole macro |
+| clk | in | CMOS, 4 MHz or 1 MHz, 50% duty | 50 Ohm, 1 ns edges | conversion clock, sixteen phases per conversion |
+| speed | in | CMOS | 50 Ohm | high for fast mode (4 MHz), low for slow mode (1 MHz, a quarter of the bias) |
+| rst_n | in | CMOS | 50 Ohm | asynchronous reset, active low, released synchronously |
+| code0 to code7 | out | CMOS | | conversion result, offset binary, 128 at mid-scale |
+| valid | out | CMOS | | high for one clock period when a new code is out |
+
+One LSB is 6.25 mV of differential input. The reference, common-mode and bias sources must be able to recharge the
+internal decoupling between phases, and the figures below hold for the source impedances in the table.
+
+## Operating conditions
+
+| Quantity | Minimum | Typical | Maximum |
+|---|---|---|---|
+| Supply | 1.62 V | 1.8 V | 1.98 V |
+| Junction temperature | -20 C | 27 C | 105 C |
+| Clock, fast mode (speed high) | | 4 MHz | |
+| Clock, slow mode (speed low) | | 1 MHz | |
+| Bias current into ibias | | 10 uA | |
+| Input common mode | 0.85 V | 0.9 V | 0.95 V |
+
+The figures were simulated at four corners: typical (tt, 1.8 V, 27 C), ss at 1.62 V and -20 C or 105 C with high
+passives (ss_cold, ss_hot), and ff at 1.98 V and -20 C with low passives (ff_cold). The crossing configuration adds
+the other combinations that the ranges allow, for example ff at 105 C and 1.62 V.
+
+## Conversion timing
+
+A conversion takes eight clock periods. Each clock period holds an even phase (clk high) and an odd phase (clk
+low), so a conversion has sixteen phases, P0 to P15. The input is sampled in the first period (P0 and P1). In each
+of the seven following periods the output is held and resampled on Cs in the even phase, and the residue is
+amplified in the odd phase (P3, P5 and so on to P15). The
+comparators decide in the short window after the early odd phase has lifted the sampling capacitor off the summing
+node, and the sequencer takes each decision on the next falling edge. The code of a conversion is registered on the
+falling clock edge in the first period of the next conversion, and valid is high from that edge for one clock
+period. Sample code on the rising edge while valid is high.
+
+| Quantity | Fast mode | Slow mode |
+|---|---|---|
+| Clock | 4 MHz | 1 MHz |
+| Conversion rate | 500 kS/s | 125 kS/s |
+| Sample phases (P0, P1) | 250 ns | 1 us |
+| One amplify phase | 125 ns | 500 ns |
+| Code out after the rising edge that starts its sample | 8.5 clock periods (2.125 us) | 8.5 clock periods (8.5 us) |
+| First code after rst_n is released | within 11.5 clock periods (2.9 us) | within 11.5 clock periods (11.5 us) |
+
+While rst_n is low the MDAC keeps sampling, so the OTA preset acts all through reset. The first conversion starts
+at the third rising clock edge after the release, and its code is already right. The first conversion after a
+change of the speed pin is also right, so a speed change needs no idle conversion.
+
+## Results
+
+Every row of the specification and every row that the project adds is listed below with its worst figure over the
+row's corners, modes and mismatch samples. The source says what was simulated: the OTA's extracted layout with the
+other blocks as schematics (extracted OTA), schematics alone, the behavioural model, the RTL, or the routed
+sequencer. A cell that reads "pending" has no figure yet, because the model or the sequencer's flow is not built.
+Each one is filled from the row of the same name in `build/signoff/timvra/spec/table.md` after `signoff run
+signoff/timvra.toml`, which gives the worst figure and where it occurred.
+
+### Converter
+
+From `signoff run signoff/timvra.toml` on commit 6395f59 at the four corners, the OTA extracted. The switch stress
+rows come from `signoff sim signoff/timvra.toml bootstrap_switch --schematic` at each corner on commit d20796e.
+
+| Row | Figure | Limit | Margin | Worst at | Source |
+|---|---|---|---|---|---|
+| ota_gain | 70.14 dB | at least 66 dB | 4.14 dB | ss_hot, fast mode | extracted OTA |
+| tail_boost | 3.66 | at least 3 | 0.66 | ss_cold, fast mode | extracted OTA |
+| pm_quiescent | 79.1 deg | at least 55 deg | 24.1 deg | ff_cold, fast mode | extracted OTA |
+| pm_boosted | 61.7 deg | at least 55 deg | 6.7 deg | ff_cold, fast mode | extracted OTA |
+| pm_common_mode | 70.1 deg | at least 55 deg | 15.1 deg | tt, fast mode | extracted OTA |
+| startup_cm | 15.6 mV | at most 30 mV | 14.4 mV | ss_cold | extracted OTA |
+| startup_tail | 0.079 % | at most 10 % | 9.92 % | ss_hot | extracted OTA |
+| mdac_settling | 0.084 % | at most 0.1 % | 0.016 % | ff_cold | extracted OTA |
+| mdac_psrr | 54.8 dB | at least 40 dB | 14.8 dB | ss_hot, mismatch sample 3 | extracted OTA |
+| dc_fast | 0 LSB | at most 2 LSB | 2 LSB | every corner | extracted OTA |
+| dc_fast_typical | 0 LSB | at most 1 LSB | 1 LSB | tt | extracted OTA |
+| dc_slow_typical | 0 LSB | at most 1 LSB | 1 LSB | tt | extracted OTA |
+| dc_fast_mismatch | 1 LSB | at most 2 LSB | 1 LSB | tt, mismatch sample 3 | extracted OTA |
+| offset (reported) | 0 to 2 LSB | within 128 LSB | 126 LSB | tt, mismatch sample 2 | extracted OTA |
+| power_fast | 0.582 mW | at most 1.4 mW | 0.818 mW | tt | extracted OTA |
+| power_slow | 0.171 mW | at most 0.4 mW | 0.229 mW | tt | extracted OTA |
+| model_agreement | pending | at most 1 LSB | pending | pending | model |
+| sndr | pending | at least 45 dB | pending | pending | model |
+| sndr_mismatch | pending | at least 45 dB | pending | pending | model |
+| sndr_ripple (stretch) | pending | at least 47 dB | pending | pending | model |
+| logic_bench | 0 failures | 0 | 0 | | RTL in Icarus |
+| logic_reset | 0 unknowns | 0 | 0 | | RTL in Icarus |
+| flow_drc | pending | 0 violations | pending | | routed sequencer |
+| flow_setup_slow | pending | at least 0 ns | pending | | routed sequencer |
+| flow_hold_slow | pending | at least 0 ns | pending | | routed sequencer |
+| flow_setup_fast | pending | at least 0 ns | pending | | routed sequencer |
+| flow_hold_fast | pending | at least 0 ns | pending | | routed sequencer |
+| speed_change | 0 LSB | at most 2 LSB | 2 LSB | tt and ss_cold | extracted OTA |
+| mdac_kept | 0.235 % | at most 0.2 % | missed by 0.035 % | ff_cold | extracted OTA |
+| mdac_kept_slow | 0.196 % | at most 0.2 % | 0.004 % | ff_cold | extracted OTA |
+| cm_excursion | 30.9 mV | at most 50 mV | 19.1 mV | ss_hot | extracted OTA |
+| switch_stress | -0.099 V | at least 0 V | missed by 0.099 V | ss_hot | schematic |
+| switch_stress_settled | 0 V | at least 0 V | 0 V | every corner | schematic |
+| comparator_threshold | 0.080 V | at most 0.1 V | 0.020 V | ss_cold | schematic |
+| comparator_offset | 8.54 mV sigma | at most 10 mV | 1.46 mV | tt, 8 samples | schematic |
+
+The rows from speed_change down are the project's own. The five DC points read 8, 68, 128, 188 and 248 at every
+corner in fast mode and at tt in slow mode, which are the ideal codes. Two rows are not met and stay open on the
+pending list. The residue kept after a d = +-1 step is about 1.1 mV short at ff_cold, half of it lost in the
+amplify phase and half when the bottom plate of Cs jumps from the reference to the output. The bootstrapped switch
+still sees 50 mV to 100 mV above the supply for under 100 ps at its enable edges.
+
+### Drawn OTA
+
+From `signoff run signoff/ota.toml` on commit c8c1425, extracted layout, the bench current (20 uA fast, 5 uA slow)
+into ib in place of the bias mirror. DRC (KLayout and Magic) has no violation, and LVS (Magic and netgen) matches
+96 devices and 16 ports. The cell is 28579 um2 with 1449 fF of extracted wiring capacitance.
+
+| Row | Figure | Limit | Margin | Worst at | Source |
+|---|---|---|---|---|---|
+| ota_gain | 70.13 dB | at least 66 dB | 4.13 dB | ss_hot, fast mode | extracted OTA |
+
+### Crossings
+
+From `signoff run signoff/crossing.toml` on commit 31426a4, every block as a schematic, at the crossings of the
+ranges: slow and cold with high and with low passives, fast and hot at both supplies, and passives against
+transistors. The bootstrap stress row comes from the bootstrapped switch of commit d20796e.
+
+| Row | Figure | Limit | Margin | Worst at | Source |
+|---|---|---|---|---|---|
+| ota_gain | 68.82 dB | at least 66 dB | 2.82 dB | ff_hot_low, slow mode | schematic |
+| pm_quiescent | 78.8 deg | at least 55 deg | 23.8 deg | ff_hot_low, fast mode | schematic |
+| pm_boosted | 64.5 deg | at least 55 deg | 9.5 deg | ff_hot_high, slow mode | schematic |
+| pm_common_mode | 71.1 deg | at least 55 deg | 16.1 deg | ss_hot_rc_low, fast mode | schematic |
+| pair_headroom | 0.492 V | at least 0.15 V | 0.342 V | ss_cold, fast mode | schematic |
+| tgate_vcm | 837 Ohm | at most 1 kOhm | 163 Ohm | ss_cold | schematic |
+| bootstrap_stress | -0.099 V | at least 0 V | missed by 0.099 V | ss_hot_rc_low | schematic |
+| bootstrap_stress_settled | 0 V | at least 0 V | 0 V | every corner | schematic |
+| comparator_threshold | 0.080 V | at most 0.1 V | 0.020 V | ss_cold | schematic |
+| comparator_decision | 1.39 ns | at most 2.2 ns | 0.81 ns | ss_cold_rc_low | schematic |
+| ladder_taps | 0.048 mV | at most 5 mV | 4.95 mV | ss_cold_rc_low | schematic |
+| ladder_resistance | 418 kOhm | at least 400 kOhm | 18 kOhm | ss_cold_rc_low | schematic |
+| bias_fast | 0.976 | 0.85 to 1.15 | 0.126 | ss_cold_rc_low | schematic |
+| bias_slow | 1.047 | 0.85 to 1.15 | 0.103 | ff_hot_high | schematic |
+| bias_fast_slow | 3.859 | 3.8 to 4.2 | 0.059 | ff_hot_high | schematic |
+| phase_gap | 1.48 ns | at least 1 ns | 0.48 ns | ff_cold_rc_high | schematic |
+| early_advance | 0.74 ns | at least 0.5 ns | 0.24 ns | ff_cold_rc_high | schematic |
+| enable_glitches | 0 | 0 | 0 | every corner | schematic |
+| enable_separation | 0.42 ns | at least 0 ns | 0.42 ns | ff_cold_rc_high | schematic |
+| mdac_settling | 0.042 % | at most 0.1 % | 0.058 % | ss_cold_rc_low | schematic |
+| mdac_cm_excursion | 23.6 mV | at most 50 mV | 26.4 mV | ss_cold_rc_low | schematic |
+| mdac_kept | 0.246 % | at most 0.2 % | missed by 0.046 % | ff_hot_low | schematic |
+
+## Plots
+
+`make datasheet` draws the plots below with `doc/plots.py` and the schematic picture with `xschem/ota_png.py`.
+Each plot names the run that made it in its title.
+
+### OTA gain and phase
+
+![OTA gain and phase at tt](ota_bode.png)
+
+The ota_gain deck of `signoff sim signoff/ota.toml ota_gain --corner tt` on the extracted OTA, with its single AC
+point replaced by a sweep. The loads are those of the MDAC in hold (Cs to vcm, Cf across, the comparator gates),
+and ib is fed from the bench current in both modes. Note that this is the OTA's own transfer at its input pins, so
+the phase at 0 dB is not the phase margin. The pm rows measure the loop in the MDAC's feedback configurations,
+whose feedback factor of 0.43 to 0.75 puts the crossover lower.
+
+### MDAC settling
+
+![MDAC settling in one amplify phase](mdac_settling.png)
+
+The mdac_settle deck of `signoff sim signoff/timvra.toml mdac_settle --corner tt --at speed=1`, fast mode,
+extracted OTA, with the real sub-ADC. The amplify phase is held for 625 ns so that the residue has a final value,
+and the error is taken against the value at 600 ns, as the mdac_settling row does at 80 ns.
+
+### Power
+
+![Power in both modes at tt](power.png)
+
+The OTA's bars are the supply current of the ota_gain deck at its operating point at tt, which includes the current
+into ib. The converter's bars are the power_fast and power_slow rows of `signoff run signoff/timvra.toml`, and they
+are drawn only where that run has left `build/signoff/timvra/spec/values.csv`. The plot as committed was drawn
+without that run, so it shows the OTA alone, and the converter's power is in the results table.
+
+### OTA layout
+
+![OTA layout](ota_layout.png)
+
+Drawn by `layout/ota_png.py` from `build/layout/ota.gds`. The input pair is common-centroid with dummies, and so is
+the tail with the boost devices that join it.
+
+### OTA schematic
+
+![OTA schematic](ota_schematic.png)
+
+Drawn by `xschem/ota_png.py` from `xschem/ota.sch`. The first and second stages are at the top, the bias, nulling
+resistor bias, adaptive bias, SC CMFB and preset below them, and each device carries the reason for its size beside
+it.
+
+### Model DNL, INL and spectrum
+
+These plots are pending, because the behavioural model is not built yet. `python3 doc/plots.py dnl_inl spectrum`
+draws them from `transfer.txt` (code, DNL and INL in LSB) and `spectrum.txt` (frequency in Hz and power in dBFS) in
+the model's run folder at tt, and fails while those files are missing.
