@@ -113,6 +113,9 @@ two halves are mirrored side by side, and guard rings keep the clocked CMFB and 
 | area, wiring | 28579 um2, 1449 fF of extracted wiring capacitance |
 | planted fault crossed_input_pair | caught by LVS |
 
+The same run on commit c8c1425, where the schematic was redrawn with wires and an unchanged netlist, gives the
+same figures.
+
 The OTA bench of this configuration feeds the ib pin from the bench's own current source (20 uA fast, 5 uA slow)
 in place of the bias mirror, which is not drawn. The first floorplan extracted 1671 fF, and with it in the
 converter configuration mdac_psrr fell to 29.3 dB. The design notes keep that case.

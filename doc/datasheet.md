@@ -73,7 +73,7 @@ change of the speed pin is also right, so a speed change needs no idle conversio
 ## Results
 
 Every row of the specification and every row that the project adds is listed below with its worst figure over the
-row's corners, modes and mismatch samples. The source says what was simulated: the OTA's extracted layout with the
+row's corners, modes and mismatch samples, against the specification's limit. The source says what was simulated: the OTA's extracted layout with the
 other blocks as schematics (extracted OTA), schematics alone, the behavioural model, the RTL, or the routed
 sequencer. A cell that reads "pending" has no figure yet, because the model or the sequencer's flow is not built.
 Each one is filled from the row of the same name in `build/signoff/timvra/spec/table.md` after `signoff run
