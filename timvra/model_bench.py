@@ -3,8 +3,10 @@ block simulations at the run's corner and mismatch sample."""
 
 import dataclasses
 import math
+import os
 import resource
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -29,15 +31,32 @@ def ripple_at(parameters):
     return lambda offset: amplitude * np.sin(2 * np.pi * RIPPLE_HZ * (starts + offset))
 
 
-def figures(parameters):
+def write_curves(folder, codes, dnl, inl):
+    """The spectrum of the sine record in dBFS and the ramp's DNL and INL, for the datasheet's plots."""
+    power = np.abs(np.fft.rfft((codes - codes.mean()) / 128 / (SAMPLES / 2))) ** 2
+    frequency = np.arange(power.size) * SAMPLE_RATE / SAMPLES
+    with open(folder / "spectrum.txt", "w") as out:
+        out.write("# frequency_hz power_dbfs\n")
+        for hertz, value in zip(frequency[1:], power[1:]):
+            out.write(f"{hertz:.6g} {10 * math.log10(max(value, 1e-30)):.3f}\n")
+    with open(folder / "transfer.txt", "w") as out:
+        out.write("# code dnl_lsb inl_lsb\n")
+        for code, step, total in zip(range(1, 255), dnl, inl):
+            out.write(f"{code} {step:.4f} {total:.4f}\n")
+
+
+def figures(parameters, folder=None):
     sine = model.coherent_sine(AMPLITUDE, CYCLES, SAMPLES)
-    sndr = model.sndr_db(model.convert(sine, parameters, np.random.default_rng(SEED)), CYCLES)
+    codes = model.convert(sine, parameters, np.random.default_rng(SEED))
+    sndr = model.sndr_db(codes, CYCLES)
     rippled = model.convert(sine, parameters, np.random.default_rng(SEED), ripple_at(parameters))
     sndr_ripple = model.sndr_db(rippled, CYCLES)
 
     # static linearity, so the ramp runs without noise
     static = dataclasses.replace(parameters, thermal_noise=False)
     dnl, inl = model.linearity(model.convert(model.ramp(POINTS_PER_LSB), static), POINTS_PER_LSB)
+    if folder is not None:
+        write_curves(folder, np.asarray(codes, float), dnl, inl)
     noise, ktc, ota = model.noise_estimate(parameters)
     values = {
         "sndr_db": sndr,
@@ -59,7 +78,7 @@ def figures(parameters):
 def main():
     try:
         parameters, measured = blocks.Runner().parameters()
-        values = figures(parameters)
+        values = figures(parameters, Path(os.environ["SIGNOFF_DIR"]))
     except measure.MeasurementError as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
