@@ -13,7 +13,7 @@ NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 XSCHEM := HOME=$(abspath $(BUILD))/home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	--tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(abspath xschem)'
 
-.PHONY: all netlists rtl layout flow test signoff datasheet runs drivers-corners input-cm crossing clean
+.PHONY: all netlists rtl layout flow converter test signoff datasheet runs drivers-corners input-cm crossing clean
 
 all: netlists rtl layout
 
@@ -49,6 +49,10 @@ $(BUILD)/rtl/timvra_sequencer.vvp: rtl/timvra_sequencer.sv
 # Sequencer through the stock OpenROAD flow in build/flow, which also renews the wrapper's output delay
 flow:
 	flow/run.sh --update
+
+# The whole converter at typical in fast mode, with its five codes
+converter: all
+	signoff sim signoff/timvra.toml converter --corner tt --samples 0
 
 test: all
 	python3 -m pytest -q tests

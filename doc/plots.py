@@ -13,8 +13,9 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 WORK = "build/datasheet"
-CONVERTER_VALUES = "build/signoff/timvra/spec/values.csv"
-MODEL_RUN = "build/signoff/timvra/spec/model/tt"
+CONVERTER_VALUES = os.environ.get("TIMVRA_VALUES", "build/signoff/timvra/spec/values.csv")
+# the model run at tt, by default the one of the last signoff run
+MODEL_RUN = os.environ.get("TIMVRA_MODEL_RUN", "build/signoff/timvra/spec/model/tt")
 LIMIT = 150_000
 DPI = 100
 

@@ -39,13 +39,13 @@ rows simulate its extracted netlist.
 
 ## Results
 
-Every row of the specification, from `signoff run signoff/timvra.toml` on commit 6395f59 over the four locked
+Every row of the specification, from `signoff run signoff/timvra.toml` on commit 6e533fa over the four locked
 corners (tt; ss at 1.62 V and -20 C or 105 C; ff at 1.98 V and -20 C), both speed modes where the row asks for
-them. The figure is the worst one over the row's corners, modes and mismatch samples. Every row simulates the
-OTA's extracted layout, and the other blocks as schematics with estimated wire loads. Where a row moved by more
-than a tenth of its margin against the schematic, the schematic figure from `signoff sim --schematic` of the same
-commit stands beside it (the converter was not run on the schematic there). The clean-clone CI run on commit b2c20ee
-produced the same figures to the last digit.
+them. The figure is the worst one over the row's corners, modes and mismatch samples. Every transistor row
+simulates the OTA's extracted layout, and the other blocks as schematics with estimated wire loads. The model rows
+run the behavioural model with parameters from block simulations (extracted OTA) at the same corner and sample.
+Where a row moved by more than a tenth of its margin against the schematic, the schematic figure from `signoff sim
+--schematic` stands beside it (commit 6395f59 for the OTA rows, the converter was not run on the schematic).
 
 | Row | Figure | Limit | Margin | Worst at | Source | Schematic |
 |---|---|---|---|---|---|---|
@@ -55,8 +55,8 @@ produced the same figures to the last digit.
 | pm_boosted | 61.7 deg | at least 55 deg | 6.7 deg | ff_cold, speed 1 | extracted OTA | 64.6 deg (ff_cold, speed 1) |
 | pm_common_mode | 70.1 deg | at least 55 deg | 15.1 deg | tt, speed 1 | extracted OTA | 74.0 deg (tt, speed 1) |
 | startup_cm | 15.6 mV | at most 30 mV | 14.4 mV | ss_cold | extracted OTA |  |
-| startup_tail | 0.079 % | at most 10 % | 9.92 % | ss_hot | extracted OTA |  |
-| mdac_settling | 0.084 % | at most 0.1 % | 0.016 % | ff_cold | extracted OTA | 0.022 % (ss_hot) |
+| startup_tail | 0.044 % | at most 10 % | 9.96 % | ss_hot | extracted OTA |  |
+| mdac_settling | 0.081 % | at most 0.1 % | 0.019 % | ss_cold | extracted OTA | 0.022 % (ss_hot) |
 | mdac_psrr | 54.8 dB | at least 40 dB | 14.8 dB | ss_hot, mismatch sample 3 | extracted OTA | 57.6 dB (ss_hot, 2 samples a corner) |
 | dc_fast | 0 LSB | at most 2 LSB | 2 LSB | every corner | extracted OTA | |
 | dc_fast_typical | 0 LSB | at most 1 LSB | 1 LSB | tt | extracted OTA | |
@@ -65,34 +65,43 @@ produced the same figures to the last digit.
 | offset (reported) | 0 to 2 LSB | within 128 LSB | 126 LSB | tt, mismatch sample 2 | extracted OTA | |
 | power_fast | 0.582 mW | at most 1.4 mW | 0.818 mW | tt | extracted OTA | |
 | power_slow | 0.171 mW | at most 0.4 mW | 0.229 mW | tt | extracted OTA | |
-| model_agreement | none | at most 1 LSB | pending | | model not built | |
-| sndr | none | at least 45 dB | pending | | model not built | |
-| sndr_mismatch | none | at least 45 dB | pending | | model not built | |
-| sndr_ripple (stretch) | none | at least 47 dB | not measured | | model not built | |
+| model_agreement | 0 LSB | at most 1 LSB | 1 LSB | every corner | model against extracted OTA | |
+| sndr | 49.24 dB | at least 45 dB | 4.24 dB | ff_cold | model | |
+| sndr_mismatch | 46.66 dB | at least 45 dB | 1.66 dB | tt, mismatch sample 2 | model | |
+| sndr_ripple (stretch) | 49.24 dB | at least 47 dB | 2.24 dB | ff_cold | model | |
 | logic_bench | 0 failures | 0 | 0 | | RTL in Icarus | |
 | logic_reset | 0 unknowns | 0 | 0 | | RTL in Icarus | |
-| flow_drc, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast | none | 0 | pending | | flow not built | |
+| flow_drc | 0 | 0 | 0 | | routed sequencer, stock OpenROAD flow | |
+| flow_setup_slow | 0.823 ns | at least 0 ns | 0.823 ns | ss_n40C_1v60 | routed sequencer | |
+| flow_hold_slow | 0.259 ns | at least 0 ns | 0.259 ns | ss_n40C_1v60 | routed sequencer | |
+| flow_setup_fast | 0.823 ns | at least 0 ns | 0.823 ns | ff_n40C_1v95 | routed sequencer | |
+| flow_hold_fast | 0.177 ns | at least 0 ns | 0.177 ns | ff_n40C_1v95 | routed sequencer | |
 
 The five DC points read 8, 68, 128, 188 and 248 at every corner in fast mode and at tt in slow mode, the ideal
 codes, and the first conversion after reset is one of them. The largest error with mismatch is one code
-(sample 3: 9, 68, 129, 189, 249).
+(sample 3: 9, 68, 129, 189, 249). The model gives the same five codes as the transistors at every corner. Its SNDR is for a -0.5 dBFS sine of 1201 cycles in 4096 samples at 500 kS/s, and the ideal 8-bit
+quantiser gives 49.4 dB there. The noise in it is an estimate (the exact kT/C of Cf and of every resampling of
+Cs, and the OTA's output noise in hold from `.noise`). The supply ripple of sndr_ripple runs at 1.0404 MHz and
+not at exactly 1 MHz, because 1 MHz is twice the conversion rate and would alias to DC, where it only moves the
+offset. The slow-corner setup slack is against the output budget of that corner's non-overlap gap (3.08 ns), and
+the fast one against 1.48 ns.
 
 The project's own rows, from the same run, cover the repairs of the first landing's review:
 
 | Row | Figure | Limit | Margin | Worst at | Source | Schematic |
 |---|---|---|---|---|---|---|
 | speed_change | 0 LSB | at most 2 LSB | 2 LSB | tt and ss_cold | extracted OTA | |
-| mdac_kept | 0.235 % | at most 0.2 % | missed by 0.035 %, pending | ff_cold | extracted OTA | 0.222 % (ff_cold) |
-| mdac_kept_slow | 0.196 % | at most 0.2 % | 0.004 % | ff_cold | extracted OTA | 0.225 % (ff_cold) |
+| mdac_kept | 0.215 % | at most 0.2 % | missed by 0.015 %, pending | ff_cold | extracted OTA | 0.222 % (ff_cold, before the switch repair) |
+| mdac_kept_slow | 0.187 % | at most 0.2 % | 0.013 % | ff_cold | extracted OTA | 0.225 % (ff_cold, before the switch repair) |
 | cm_excursion | 30.9 mV | at most 50 mV | 19.1 mV | ss_hot | extracted OTA | 23.2 mV (ss_hot) |
-| switch_stress | -0.65 V | at least 0 V | missed by 0.65 V, pending | tt | schematic | |
+| switch_stress | -0.099 V | at least 0 V | missed by 0.099 V, pending | ss_hot | schematic | |
 | switch_stress_settled | 0 V | at least 0 V | 0 V | every corner | schematic | |
 | comparator_threshold | 0.080 V | at most 0.1 V | 0.020 V | ss_cold | schematic | |
 | comparator_offset | 8.54 mV sigma | at most 10 mV | 1.46 mV | tt, 8 samples | schematic | |
 
-Every row that is not met, and every part of the specification not built yet, is listed in `signoff/pending`.
-The behavioural model and the sequencer's OpenROAD flow are still to come. The datasheet (`doc/datasheet.md`)
-holds these results for an integrator, with their model and flow cells pending.
+Every row that is not met is listed in `signoff/pending` with its best figure. The planted faults are caught:
+one_sided_boost by tail_boost, short_sampling_capacitor (both Cs 8% small) by sndr, negative_weight_shift by the
+sequencer's testbench, and crossed_input_pair by the OTA's LVS. The datasheet is `doc/datasheet.md`.
 
 ## The drawn OTA
 
@@ -180,8 +189,7 @@ means that every failure is on the list in `signoff/pending`.
 The whole converter at typical, in fast mode, with its five codes:
 
 ```
-make all
-signoff sim signoff/timvra.toml converter --corner tt --samples 0
+make converter
 ```
 
 The datasheet's plots, from short runs at tt (a few minutes), and the OTA schematic's picture:

@@ -75,14 +75,14 @@ change of the speed pin is also right, so a speed change needs no idle conversio
 Every row of the specification and every row that the project adds is listed below with its worst figure over the
 row's corners, modes and mismatch samples, against the specification's limit. The source says what was simulated: the OTA's extracted layout with the
 other blocks as schematics (extracted OTA), schematics alone, the behavioural model, the RTL, or the routed
-sequencer. A cell that reads "pending" has no figure yet, because the model or the sequencer's flow is not built.
-Each one is filled from the row of the same name in `build/signoff/timvra/spec/table.md` after `signoff run
+sequencer. Each figure is the row of the same name in `build/signoff/timvra/spec/table.md` after `signoff run
 signoff/timvra.toml`, which gives the worst figure and where it occurred.
 
 ### Converter
 
-From `signoff run signoff/timvra.toml` on commit 6395f59 at the four corners, the OTA extracted. The switch stress
-rows come from `signoff sim signoff/timvra.toml bootstrap_switch --schematic` at each corner on commit d20796e.
+From `signoff run signoff/timvra.toml` on commit 6e533fa at the four corners, the OTA extracted and the other
+blocks as schematics. The model rows run the behavioural model with parameters from block simulations at the same
+corner and mismatch sample.
 
 | Row | Figure | Limit | Margin | Worst at | Source |
 |---|---|---|---|---|---|
@@ -92,8 +92,8 @@ rows come from `signoff sim signoff/timvra.toml bootstrap_switch --schematic` at
 | pm_boosted | 61.7 deg | at least 55 deg | 6.7 deg | ff_cold, fast mode | extracted OTA |
 | pm_common_mode | 70.1 deg | at least 55 deg | 15.1 deg | tt, fast mode | extracted OTA |
 | startup_cm | 15.6 mV | at most 30 mV | 14.4 mV | ss_cold | extracted OTA |
-| startup_tail | 0.079 % | at most 10 % | 9.92 % | ss_hot | extracted OTA |
-| mdac_settling | 0.084 % | at most 0.1 % | 0.016 % | ff_cold | extracted OTA |
+| startup_tail | 0.044 % | at most 10 % | 9.96 % | ss_hot | extracted OTA |
+| mdac_settling | 0.081 % | at most 0.1 % | 0.019 % | ss_cold | extracted OTA |
 | mdac_psrr | 54.8 dB | at least 40 dB | 14.8 dB | ss_hot, mismatch sample 3 | extracted OTA |
 | dc_fast | 0 LSB | at most 2 LSB | 2 LSB | every corner | extracted OTA |
 | dc_fast_typical | 0 LSB | at most 1 LSB | 1 LSB | tt | extracted OTA |
@@ -102,20 +102,20 @@ rows come from `signoff sim signoff/timvra.toml bootstrap_switch --schematic` at
 | offset (reported) | 0 to 2 LSB | within 128 LSB | 126 LSB | tt, mismatch sample 2 | extracted OTA |
 | power_fast | 0.582 mW | at most 1.4 mW | 0.818 mW | tt | extracted OTA |
 | power_slow | 0.171 mW | at most 0.4 mW | 0.229 mW | tt | extracted OTA |
-| model_agreement | pending | at most 1 LSB | pending | pending | model |
-| sndr | pending | at least 45 dB | pending | pending | model |
-| sndr_mismatch | pending | at least 45 dB | pending | pending | model |
-| sndr_ripple (stretch) | pending | at least 47 dB | pending | pending | model |
+| model_agreement | 0 LSB | at most 1 LSB | 1 LSB | every corner | model against extracted OTA |
+| sndr | 49.24 dB | at least 45 dB | 4.24 dB | ff_cold | model |
+| sndr_mismatch | 46.66 dB | at least 45 dB | 1.66 dB | tt, mismatch sample 2 | model |
+| sndr_ripple (stretch) | 49.24 dB | at least 47 dB | 2.24 dB | ff_cold | model |
 | logic_bench | 0 failures | 0 | 0 | | RTL in Icarus |
 | logic_reset | 0 unknowns | 0 | 0 | | RTL in Icarus |
-| flow_drc | pending | 0 violations | pending | | routed sequencer |
-| flow_setup_slow | pending | at least 0 ns | pending | | routed sequencer |
-| flow_hold_slow | pending | at least 0 ns | pending | | routed sequencer |
-| flow_setup_fast | pending | at least 0 ns | pending | | routed sequencer |
-| flow_hold_fast | pending | at least 0 ns | pending | | routed sequencer |
+| flow_drc | 0 violations | 0 violations | 0 | | routed sequencer |
+| flow_setup_slow | 0.823 ns | at least 0 ns | 0.823 ns | ss_n40C_1v60 | routed sequencer |
+| flow_hold_slow | 0.259 ns | at least 0 ns | 0.259 ns | ss_n40C_1v60 | routed sequencer |
+| flow_setup_fast | 0.823 ns | at least 0 ns | 0.823 ns | ff_n40C_1v95 | routed sequencer |
+| flow_hold_fast | 0.177 ns | at least 0 ns | 0.177 ns | ff_n40C_1v95 | routed sequencer |
 | speed_change | 0 LSB | at most 2 LSB | 2 LSB | tt and ss_cold | extracted OTA |
-| mdac_kept | 0.235 % | at most 0.2 % | missed by 0.035 % | ff_cold | extracted OTA |
-| mdac_kept_slow | 0.196 % | at most 0.2 % | 0.004 % | ff_cold | extracted OTA |
+| mdac_kept | 0.215 % | at most 0.2 % | missed by 0.015 % | ff_cold | extracted OTA |
+| mdac_kept_slow | 0.187 % | at most 0.2 % | 0.013 % | ff_cold | extracted OTA |
 | cm_excursion | 30.9 mV | at most 50 mV | 19.1 mV | ss_hot | extracted OTA |
 | switch_stress | -0.099 V | at least 0 V | missed by 0.099 V | ss_hot | schematic |
 | switch_stress_settled | 0 V | at least 0 V | 0 V | every corner | schematic |
@@ -123,10 +123,14 @@ rows come from `signoff sim signoff/timvra.toml bootstrap_switch --schematic` at
 | comparator_offset | 8.54 mV sigma | at most 10 mV | 1.46 mV | tt, 8 samples | schematic |
 
 The rows from speed_change down are the project's own. The five DC points read 8, 68, 128, 188 and 248 at every
-corner in fast mode and at tt in slow mode, which are the ideal codes. Two rows are not met and stay open on the
-pending list. The residue kept after a d = +-1 step is about 1.1 mV short at ff_cold, half of it lost in the
-amplify phase and half when the bottom plate of Cs jumps from the reference to the output. The bootstrapped switch
-still sees 50 mV to 100 mV above the supply for under 100 ps at its enable edges.
+corner in fast mode and at tt in slow mode, which are the ideal codes, and the model gives the same codes. The
+SNDR is that of a -0.5 dBFS sine of 1201 cycles in 4096 samples at 500 kS/s, where an ideal 8-bit quantiser gives
+49.4 dB. Its noise is an estimate that holds the exact kT/C of Cf and of every resampling of Cs and the OTA's
+output noise in hold. The ripple of sndr_ripple (50 mV) runs at 1.0404 MHz, because a ripple at exactly 1 MHz is
+twice the conversion rate and aliases to DC. Two rows are not met and stay open on the pending list. The residue
+kept after a d = +-1 step is about 1 mV short at ff_cold, half of it lost in the amplify phase and half when the
+bottom plate of Cs jumps from the reference to the output. The bootstrapped switch still sees 50 mV to 100 mV
+above the supply for under 100 ps at its enable edges.
 
 ### Drawn OTA
 
@@ -216,8 +220,18 @@ Drawn by `xschem/ota_png.py` from `xschem/ota.sch`. The first and second stages 
 resistor bias, adaptive bias, SC CMFB and preset below them, and each device carries the reason for its size beside
 it.
 
-### Model DNL, INL and spectrum
+### Model DNL and INL
 
-These plots are pending, because the behavioural model is not built yet. `python3 doc/plots.py dnl_inl spectrum`
-draws them from `transfer.txt` (code, DNL and INL in LSB) and `spectrum.txt` (frequency in Hz and power in dBFS) in
-the model's run folder at tt, and fails while those files are missing.
+![Model DNL and INL at tt](model_dnl_inl.png)
+
+The behavioural model at tt, nominal, from `signoff sim signoff/timvra.toml model --corner tt --samples 0` on
+commit 6cf4a16, with its parameters from that run's block simulations (extracted OTA). The ramp has 64 points a
+code and no noise. The INL is the running sum of the DNL with no end-point fit, so its slope is the gain error of
+the residue steps (0.31 LSB over the range), and the largest DNL is 0.05 LSB.
+
+### Model spectrum
+
+![Model output spectrum at tt](model_spectrum.png)
+
+The same run's -0.5 dBFS sine, 1201 cycles in 4096 samples at 500 kS/s, with the noise estimate in it. The SNDR
+is 49.26 dB there against 49.4 dB for an ideal 8-bit quantiser.
