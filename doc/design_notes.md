@@ -211,3 +211,32 @@ without a glitch.
 takes the smallest gap (1.48 ns) at both, and its own slow-corner slack reads -0.78 ns. The flow rows come from
 one session per corner with that corner's own gap.
 
+
+## Behavioural model
+
+**Noise deck settled with every node at 0 V.** The first noise deck closed the DC path of each summing node
+through 1 GH straight from its output. At tt mismatch sample 2 the operating point came out with both outputs
+and both summing nodes at 0 V, the tail off and ctrl at -0.18 V, which the bench caught through its operating
+point check. A unity path also admits that state. Each summing node now sits on vcm through 1 kOhm and takes a
+tenth of its output through 10 kOhm (both behind 1 GH), so its common mode stays near 0.9 V. The hold noise at
+nominal tt did not move (368.36 against 368.33 uV), and the samples' output offset is 11 to 17 mV.
+
+**Reruns outside signoff gave other operating points.** The same noise deck run by hand reached the hold state at
+sample 2, because signoff's own .spiceinit sets ngbehavior=hsa and numdgt=10. A failing run must be reproduced
+with SPICE_USERINIT_DIR pointed at the configuration's spice folder.
+
+**Ripple at 1 MHz locked to the clock.** 1 MHz is exactly twice the conversion rate, so a ripple there aliases to
+DC and only moves the offset, which the SNDR does not see. The model bench runs the ripple 331 bins higher
+(1.0404 MHz), so that its alias has a bin of its own.
+
+**Noise analysis without an AC source.** .noise stopped with "Noise input source vcm_source has no AC value".
+The source now carries ac 1. Only the output noise is used, so its value does not matter.
+
+**Capacitor deck without an analysis.** A deck that only echoes instance values ends with "no simulations run",
+which the runner counts as a failure. The control block now runs op first. In the settling deck the
+capacitances are echoed from a control block without run, so that the batch analysis is not run twice.
+
+**Planted fault patch lost its place.** The one_sided_boost patch was written against the label grid of the first
+OTA schematic, so after the schematic was redrawn with wires it no longer applied, and the fault check of
+`signoff run signoff/timvra.toml` (commit 6e533fa) failed with a rejected hunk. The patch now leaves out Msubb's
+gate wire and labels the pin mirb, and a test checks that every planted patch applies to the tree.
