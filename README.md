@@ -131,7 +131,7 @@ converter configuration mdac_psrr fell to 29.3 dB. The design notes keep that ca
 
 ## Crossings
 
-`signoff run signoff/crossing.toml` (commit 31426a4, schematic) runs each block's short bench at the crossings of
+`signoff run signoff/crossing.toml` (clean-clone CI on commit 14645b1, schematic) runs each block's short bench at the crossings of
 the specification's ranges: slow and cold (ss, 1.62 V, -20 C, with high and with low passives), fast and hot at
 both supplies (ff, 105 C, 1.62 V and 1.98 V), and passives against transistors (ss at 1.62 V and 105 C with low
 passives, ff at 1.98 V and -20 C with high passives).
@@ -144,7 +144,7 @@ passives, ff at 1.98 V and -20 C with high passives).
 | pm_common_mode | 71.1 deg | at least 55 deg | 16.1 deg | ss_hot_rc_low, speed 1 |
 | pair_headroom | 0.492 V | at least 0.15 V | 0.342 V | ss_cold, speed 1 |
 | tgate_vcm | 837 Ohm | at most 1 kOhm | 163 Ohm | ss_cold |
-| bootstrap_stress | -0.65 V | at least 0 V | missed, pending | tt |
+| bootstrap_stress | -0.099 V | at least 0 V | missed, pending | ss_hot_rc_low |
 | bootstrap_stress_settled | 0 V | at least 0 V | 0 V | every corner |
 | comparator_threshold | 0.080 V | at most 0.1 V | 0.020 V | ss_cold |
 | comparator_decision | 1.39 ns | at most 2.2 ns | 0.81 ns | ss_cold_rc_low |
@@ -157,9 +157,9 @@ passives, ff at 1.98 V and -20 C with high passives).
 | early_advance | 0.74 ns | at least 0.5 ns | 0.24 ns | ff_cold_rc_high |
 | enable_glitches | 0 | 0 | 0 | every corner |
 | enable_separation | 0.42 ns | at least 0 ns | 0.42 ns | ff_cold_rc_high |
-| mdac_settling | 0.042 % | at most 0.1 % | 0.058 % | ss_cold_rc_low |
-| mdac_cm_excursion | 23.6 mV | at most 50 mV | 26.4 mV | ss_cold_rc_low |
-| mdac_kept | 0.246 % | at most 0.2 % | missed, pending | ff_hot_low |
+| mdac_settling | 0.073 % | at most 0.1 % | 0.027 % | ff_cold_rc_high |
+| mdac_cm_excursion | 23.5 mV | at most 50 mV | 26.5 mV | ss_cold_rc_low |
+| mdac_kept | 0.278 % | at most 0.2 % | missed, pending | ff_cold_rc_high |
 
 The crossing configuration simulates every block as a schematic.
 

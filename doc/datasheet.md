@@ -144,9 +144,9 @@ into ib in place of the bias mirror. DRC (KLayout and Magic) has no violation, a
 
 ### Crossings
 
-From `signoff run signoff/crossing.toml` on commit 31426a4, every block as a schematic, at the crossings of the
+From `signoff run signoff/crossing.toml` in the clean-clone CI run on commit 14645b1, every block as a schematic, at the crossings of the
 ranges: slow and cold with high and with low passives, fast and hot at both supplies, and passives against
-transistors. The bootstrap stress row comes from the bootstrapped switch of commit d20796e.
+transistors.
 
 | Row | Figure | Limit | Margin | Worst at | Source |
 |---|---|---|---|---|---|
@@ -169,9 +169,9 @@ transistors. The bootstrap stress row comes from the bootstrapped switch of comm
 | early_advance | 0.74 ns | at least 0.5 ns | 0.24 ns | ff_cold_rc_high | schematic |
 | enable_glitches | 0 | 0 | 0 | every corner | schematic |
 | enable_separation | 0.42 ns | at least 0 ns | 0.42 ns | ff_cold_rc_high | schematic |
-| mdac_settling | 0.042 % | at most 0.1 % | 0.058 % | ss_cold_rc_low | schematic |
-| mdac_cm_excursion | 23.6 mV | at most 50 mV | 26.4 mV | ss_cold_rc_low | schematic |
-| mdac_kept | 0.246 % | at most 0.2 % | missed by 0.046 % | ff_hot_low | schematic |
+| mdac_settling | 0.073 % | at most 0.1 % | 0.027 % | ff_cold_rc_high | schematic |
+| mdac_cm_excursion | 23.5 mV | at most 50 mV | 26.5 mV | ss_cold_rc_low | schematic |
+| mdac_kept | 0.278 % | at most 0.2 % | missed by 0.078 % | ff_cold_rc_high | schematic |
 
 ## Plots
 

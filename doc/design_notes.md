@@ -51,7 +51,9 @@ flip and resampling paths, moved the d = -1 step between 0.151% and 0.223% and t
 0.02 ns and with gear integration: the figure converges to about 0.217%, so 0.02% of it was numerical and the rest
 is the circuit. The first stage's boost nodes (difa, difb) end the resampling phase 1.7 and -4.2 mV from where
 the amplify phase left them, with the sign of d, so the adaptive bias's slow recovery from the kick is the next
-suspect; it is not mended yet.
+suspect; it is not mended yet. The switch's turn-on repair (see the bootstrapped switch) took the figure at ff_cold
+to 0.215% and at ss, -20 C and low passives to 0.153%, but at ff, 1.98 V, -20 C with high passives the d = -1
+step went to 0.278% (d = +1 0.179%), so that crossing now misses too (clean-clone CI on commit 14645b1).
 
 ## Sub-ADC
 
