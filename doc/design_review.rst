@@ -104,6 +104,14 @@ The last column names the test or run that covers the finding, or the part that 
        configuration at ff and 105 C, 1.62 V and 1.98 V, both modes, run by CI. The first run (``make
        crossing``, schematic) gave 0.835 V and 0.717 V across the pair (speed 0 and 1) at 1.62 V, 1.197 V and
        1.079 V at 1.98 V, a gain of 69.3 dB to 72.0 dB and pm_boosted of 65.2 to 69.1 degrees
+   * - S3
+     - low
+     - The ripple row's 1 MHz is exactly twice the 500 kS/s conversion rate, so a ripple locked to the clock
+       aliases to DC, where it only moves the offset, and the row would pass whatever the supply rejection.
+     - The model bench runs the 50 mV ripple at 1.0404 MHz, 331 bins above 1 MHz in a 4096-sample record, so
+       that its alias has a bin of its own.
+     - sndr_ripple row (model bench, every corner), 49.24 dB at worst with the MDAC's 54.8 to 62.5 dB of
+       measured rejection
 
 Review of the first landing
 ---------------------------
