@@ -110,8 +110,8 @@ The last column names the test or run that covers the finding, or the part that 
        aliases to DC, where it only moves the offset, and the row would pass whatever the supply rejection.
      - The model bench runs the 50 mV ripple at 1.0404 MHz, 331 bins above 1 MHz in a 4096-sample record, so
        that its alias has a bin of its own.
-     - sndr_ripple row (model bench, every corner), 49.24 dB at worst with the MDAC's 54.8 to 62.5 dB of
-       measured rejection
+     - sndr_ripple row (model bench, every corner), 49.24 dB at worst, with the rejection that each run
+       measures on the MDAC (61.6 dB at tt)
 
 Review of the first landing
 ---------------------------
