@@ -216,15 +216,16 @@ CI (`.ci/run`) installs what it needs, builds the netlists, the layout and the s
 
 ## Run times
 
-A whole `.ci/run` on a clean clone of commit b2c20ee with an empty HOME took 2003 s (33 min 23 s) of wall time
-on this machine, and 1569 s (26 min 9 s) on commit fa254ce, with the same figures, with one thread in every ngspice run and signoff running up to eight simulations at once. CI
-prints its own wall time on its last line. The first run is over the 30 minutes aimed at and the second close to
-them, for two reasons: the converter
-rows now simulate the extracted OTA, which made the converter runs about 1.5 times slower (ota_gain 2.6 times,
-mdac_settle 1.4 times, measured at tt before the switch), and signoff starts the runs in the order of the locked
-rows, so the slow converter run, the longest one, starts about 8 minutes in although the configuration lists it
-first. Inside the CI run the converter's ngspice run at tt took 374 s of CPU in fast mode (11.1 us), 843 s in slow
-mode (44.5 us) and 334 s for the speed-change run.
+A whole `.ci/run` on a clean clone of commit 14645b1 with an empty HOME took 2226 s (37 min 6 s) of wall time on
+this machine, with one thread in every ngspice run and signoff running up to eight simulations at once. CI
+prints its own wall time on its last line. That is over the 30 minutes aimed at, for three reasons. The converter
+rows simulate the extracted OTA, which made the converter runs about 1.5 times slower. Each fast converter run now
+also runs the model's block simulations for model_agreement (123 to 151 s of CPU each), and the model bench runs
+at four corners and four samples (182 to 224 s each). And signoff starts the runs in the order of the locked rows,
+so the slow converter run, the longest one, starts several minutes in. Inside that CI run the converter's own
+ngspice run took 346 to 394 s of CPU in fast mode (11.1 us), 902 s in slow mode at tt (44.5 us) and 353 to 361 s
+for the speed-change runs. The earlier runs on commits b2c20ee and fa254ce, before the model and the flow, took
+2003 s and 1569 s.
 
 ## Runs outside CI
 
@@ -232,7 +233,7 @@ mode (44.5 us) and 334 s for the speed-change run.
 
 | Target | What it runs | Result (schematic) |
 |---|---|---|
-| `make drivers-corners` | switch-driver timing against the phase generator at tt, ss_cold and ff_cold | smallest non-overlap gap 2.11, 3.08 and 1.48 ns, no glitch on any enable (first landing) |
+| `make drivers-corners` | switch-driver timing against the phase generator at tt, ss_cold and ff_cold | smallest non-overlap gap 2.11, 3.07 and 1.48 ns, no glitch on any enable, with the routed clock-to-output in the d_cosim wrapper |
 | `make input-cm` | OTA benches at ss_cold with the input common mode at 0.85 V and 0.95 V | gain at least 70.44 dB, tail_boost at least 3.03, pm_boosted at least 69.5 deg (first landing, not repeated since the preset and the load-boost cascode) |
 | `make crossing` | every block's short bench at every corner of the crossing configuration | as the crossing table above |
 

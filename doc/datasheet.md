@@ -201,9 +201,9 @@ and the error is taken against the value at 600 ns, as the mdac_settling row doe
 ![Power in both modes at tt](power.png)
 
 The OTA's bars are the supply current of the ota_gain deck at its operating point at tt, which includes the current
-into ib. The converter's bars are the power_fast and power_slow rows of `signoff run signoff/timvra.toml`, and they
-are drawn only where that run has left `build/signoff/timvra/spec/values.csv`. The plot as committed was drawn
-without that run, so it shows the OTA alone, and the converter's power is in the results table.
+into ib. The converter's bars are the power_fast and power_slow rows of `signoff run signoff/timvra.toml` in the
+clean-clone CI run on commit 14645b1 (0.582 mW and 0.171 mW), drawn with `TIMVRA_VALUES` pointing at that run's
+`spec/values.csv`.
 
 ### OTA layout
 
