@@ -181,8 +181,9 @@ The bias mirror needs no settling allowance beyond that at the locked corners (s
 
 ## Running it
 
-The tools are those of the `chip` machine: ngspice 45, xschem, Magic, netgen, KLayout, Icarus Verilog, Python
-3.11 with NumPy and pytest, and `signoff`, the project's sign-off command. `signoff` judges what the project builds
+The tools are those of the `chip` machine: ngspice 45, xschem, Magic, netgen, KLayout, Icarus Verilog, OpenROAD
+and Yosys with the OpenROAD flow scripts under `$FLOW_HOME`, Python 3.11 with NumPy, pytest and matplotlib, xvfb for
+the schematic's picture, and `signoff`, the project's sign-off command. `signoff` judges what the project builds
 against the locked limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that every failure is on the list in `signoff/pending`.
 
