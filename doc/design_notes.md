@@ -53,7 +53,12 @@ is the circuit. The first stage's boost nodes (difa, difb) end the resampling ph
 the amplify phase left them, with the sign of d, so the adaptive bias's slow recovery from the kick is the next
 suspect; it is not mended yet. The switch's turn-on repair (see the bootstrapped switch) took the figure at ff_cold
 to 0.215% and at ss, -20 C and low passives to 0.153%, but at ff, 1.98 V, -20 C with high passives the d = -1
-step went to 0.278% (d = +1 0.179%), so that crossing now misses too (clean-clone CI on commit 14645b1).
+step went to 0.278% (d = +1 0.179%), so that crossing now misses too (clean-clone CI on commit 14645b1). A schematic experiment tested the boost-node
+suspect: an nfet of W=0.42 and L=4 with its gate on vdd from each of difa and difb to vss (mdac_settle at ff_cold,
+`--schematic`, commit 83af185 with the two devices added to a copy of the netlist). It cut mdac_settling from
+0.030% to 0.003%, so the boost nodes' slow recovery is the settling tail, but the kept residue stayed at 0.226%
+(0.228% without them), so they do not explain the kept loss. The leak was not adopted, because it would change the
+drawn OTA and every row.
 
 ## Sub-ADC
 
