@@ -45,7 +45,8 @@ them. The figure is the worst one over the row's corners, modes and mismatch sam
 simulates the OTA's extracted layout, and the other blocks as schematics with estimated wire loads. The model rows
 run the behavioural model with parameters from block simulations (extracted OTA) at the same corner and sample.
 Where a row moved by more than a tenth of its margin against the schematic, the schematic figure from `signoff sim
---schematic` stands beside it (commit 6395f59 for the OTA rows, the converter was not run on the schematic).
+--schematic` stands beside it (commit 6395f59 for the OTA rows, the converter was not run on the schematic). The clean-clone CI run on
+commit 14645b1 produced the same figures to the last digit.
 
 | Row | Figure | Limit | Margin | Worst at | Source | Schematic |
 |---|---|---|---|---|---|---|
