@@ -219,7 +219,7 @@ CI (`.ci/run`) installs what it needs, builds the netlists, the layout and the s
 ## Run times
 
 A whole `.ci/run` on a clean clone of commit 14645b1 with an empty HOME took 2226 s (37 min 6 s) of wall time on
-this machine, with one thread in every ngspice run and signoff running up to eight simulations at once. CI
+this machine, and 2222 s on commit 295429c with the same figures, with one thread in every ngspice run and signoff running up to eight simulations at once. CI
 prints its own wall time on its last line. That is over the 30 minutes aimed at, for three reasons. The converter
 rows simulate the extracted OTA, which made the converter runs about 1.5 times slower. Each fast converter run now
 also runs the model's block simulations for model_agreement (123 to 151 s of CPU each), and the model bench runs
