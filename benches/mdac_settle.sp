@@ -1,6 +1,10 @@
 MDAC amplify settling and the residue that is kept, with the real sub-ADC
 * one simulation thread, so that parallel runs share the cores without contention
 .option num_threads=1
+* The kept residue is a charge of about 0.1 fC on a floating node. At the default reltol of
+* 1e-3 it came out up to 0.1 % apart between equivalent netlists, while 1e-4 and 1e-5 agree
+* within 0.003 %.
+.option reltol=1e-5
 
 .include $ROOT/spice/mdac.spice
 .include $ROOT/spice/switch_drivers.spice

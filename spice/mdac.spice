@@ -38,13 +38,15 @@ xtsx_p vdd vss en_tsx en_tsx_b cs_top_p sum_p tgate wn=2 wp=6
 xtsx_n vdd vss en_tsx en_tsx_b cs_top_n sum_n tgate wn=2 wp=6
 
 * Reference selection, n side crossed
-* The nfet passes vrefn and the pfet vrefp, each under 900 Ohm at ss_cold.
-xpos_p vdd vss en_pos en_pos_b vrefp cs_bot_p tgate wn=4 wp=8
+* The nfet passes vrefn and the pfet vrefp. The switches to vrefp carry a 16 um pfet, so that
+* both references reach Cs through about the same resistance: the top-plate switch opens
+* while Cs sits on them, and unequal paths split its charge unequally between the halves.
+xpos_p vdd vss en_pos en_pos_b vrefp cs_bot_p tgate wn=4 wp=16
 xzero_p vdd vss en_zero en_zero_b vcm cs_bot_p tgate wn=4 wp=26
 xneg_p vdd vss en_neg en_neg_b vrefn cs_bot_p tgate wn=4 wp=8
 xpos_n vdd vss en_pos en_pos_b vrefn cs_bot_n tgate wn=4 wp=8
 xzero_n vdd vss en_zero en_zero_b vcm cs_bot_n tgate wn=4 wp=26
-xneg_n vdd vss en_neg en_neg_b vrefp cs_bot_n tgate wn=4 wp=8
+xneg_n vdd vss en_neg en_neg_b vrefp cs_bot_n tgate wn=4 wp=16
 
 * Output reset, a few ns against the output load
 xshort vdd vss en_short en_short_b outp outn tgate wn=2 wp=8

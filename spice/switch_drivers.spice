@@ -6,8 +6,8 @@
 + en_xv en_xv_b en_short en_short_b en_pos en_pos_b en_zero en_zero_b en_neg en_neg_b
 
 * Every enable ends in an inv_2, which drives the 20 to 40 fF of a pair of switches and their
-* wire. The complements of the switches to vcm and of the top-plate switches take an inv_4,
-* since each drives two tgate PMOS of 16 or 26 um by 0.35 um.
+* wire. The complements of the switches to vcm take an inv_4, since each drives two tgate PMOS
+* of 26 um by 0.35 um.
 
 * Sampling qualifier for the odd phases
 * q_samp is registered on the rising edge, while pho of the phase before is still high, so a
@@ -52,11 +52,14 @@ xtsv_out_b tsv_p vss vss vdd vdd en_tsv_b sky130_fd_sc_hd__inv_4
 
 * Sampling capacitor top plate to the summing node
 * The early odd phase opens it before the reference switches, so their charge injection
-* lands on the bottom plate of Cs and not on the summing node.
+* lands on the bottom plate of Cs and not on the summing node. Both enables take an inv_1 on
+* purpose: over its slower edge the switch's channel charge shares out between Cs and the
+* summing node while the switch still conducts, so the two halves keep equal shares even
+* though their Cs sit on different references.
 xtsx_gate phoe q_amp vss vss vdd vdd tsx_n sky130_fd_sc_hd__nand2_1
 xtsx_mid tsx_n vss vss vdd vdd tsx_p sky130_fd_sc_hd__inv_1
-xtsx_out tsx_n vss vss vdd vdd en_tsx sky130_fd_sc_hd__inv_2
-xtsx_out_b tsx_p vss vss vdd vdd en_tsx_b sky130_fd_sc_hd__inv_4
+xtsx_out tsx_n vss vss vdd vdd en_tsx sky130_fd_sc_hd__inv_1
+xtsx_out_b tsx_p vss vss vdd vdd en_tsx_b sky130_fd_sc_hd__inv_1
 
 * Summing node to vcm
 xxv_gate phee q_samp vss vss vdd vdd xv_n sky130_fd_sc_hd__nand2_1
