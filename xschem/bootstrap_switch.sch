@@ -28,12 +28,13 @@ C {devices/lab_pin.sym} -20 220 0 0 {name=l6 lab=gate}
 C {devices/lab_pin.sym} 20 250 0 1 {name=l7 lab=bot}
 C {devices/lab_pin.sym} 20 220 0 1 {name=l8 lab=vss}
 T {minimum: moves only plate parasitics} 60 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MBOT W=6 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MBOT W=10 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 370 0 1 {name=l9 lab=bot}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l10 lab=en_bd}
 C {devices/lab_pin.sym} 20 430 0 1 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 20 400 0 1 {name=l12 lab=vss}
-T {W=6 on the delayed en_bd: holds bot at vss while MTOP first dumps the top plate into the gate, so bot does not fall below vss} 60 410 0 0 0.2 0.2 {}
+T {W=10 on the delayed en_bd: holds bot at vss while MTOP first dumps the top plate into the gate.
+Its gate load also keeps the bump on en_bd small when xd rises.} 60 410 0 0 0.2 0.2 {}
 
 T {boost capacitor} -20 530 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 620 0 0 {name=CB model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
@@ -60,18 +61,27 @@ C {devices/lab_pin.sym} 580 400 0 0 {name=l24 lab=en}
 C {devices/lab_pin.sym} 620 430 0 1 {name=l25 lab=ctl}
 C {devices/lab_pin.sym} 620 400 0 1 {name=l26 lab=vdd}
 T {minimum: holds MTOP off} 660 410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 600 0 0 {name=MKICK W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 600 0 0 {name=MKICK W=0.42 L=0.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 570 0 1 {name=l27 lab=ctl}
 C {devices/lab_pin.sym} 580 600 0 0 {name=l28 lab=en}
 C {devices/lab_pin.sym} 620 630 0 1 {name=l29 lab=bot}
 C {devices/lab_pin.sym} 620 600 0 1 {name=l30 lab=vss}
-T {L=0.5: ctl falls over a few hundred ps, so MTOP opens gradually} 660 610 0 0 0.2 0.2 {}
+T {L=0.2: pulls ctl down against MUP2 as soon as en rises, so MTOP starts lifting the gate
+while MOFF lets go, which cancels the dip from MOFF's channel charge} 660 610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 800 0 0 {name=MTRACK W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 770 0 1 {name=l31 lab=ctl}
 C {devices/lab_pin.sym} 580 800 0 0 {name=l32 lab=gate}
 C {devices/lab_pin.sym} 620 830 0 1 {name=l33 lab=bot}
 C {devices/lab_pin.sym} 620 800 0 1 {name=l34 lab=vss}
 T {minimum: holds MTOP VSG at the boost} 660 810 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} 600 1000 0 0 {name=MUP2 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 970 0 1 {name=l47 lab=vdd}
+C {devices/lab_pin.sym} 580 1000 0 0 {name=l48 lab=xd}
+C {devices/lab_pin.sym} 620 1030 0 1 {name=l49 lab=ctl}
+C {devices/lab_pin.sym} 620 1000 0 1 {name=l50 lab=vdd}
+T {W=1 on xd: holds ctl at vdd until en_b has fallen, so the charge that the rising en
+couples through MUP and MKICK cannot lift ctl above the supply} 660 1010 0 0 0.2 0.2 {}
 
 T {gate discharge} 1180 -80 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 0 0 0 {name=MCAS W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -114,9 +124,10 @@ C {devices/lab_pin.sym} 1820 370 0 1 {name=lb108 lab=vdd}
 C {devices/lab_pin.sym} 1780 400 0 0 {name=lb109 lab=xd}
 C {devices/lab_pin.sym} 1820 430 0 1 {name=lb110 lab=en_bd}
 C {devices/lab_pin.sym} 1820 400 0 1 {name=lb111 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 600 0 0 {name=MD2N W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 600 0 0 {name=MD2N W=0.42 L=0.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 570 0 1 {name=lb112 lab=en_bd}
 C {devices/lab_pin.sym} 1780 600 0 0 {name=lb113 lab=xd}
 C {devices/lab_pin.sym} 1820 630 0 1 {name=lb114 lab=vss}
 C {devices/lab_pin.sym} 1820 600 0 1 {name=lb115 lab=vss}
-T {two inverters from en_b; MD2N at L=1 delays the fall of en_bd by about 0.3 ns at tt, while the rise stays fast} 1860 610 0 0 0.2 0.2 {}
+T {two inverters from en_b. MD2N at L=0.6 delays the fall of en_bd by about 0.3 ns at tt
+with the wider MBOT, while the rise stays fast} 1860 610 0 0 0.2 0.2 {}
