@@ -10,6 +10,7 @@ Bootstrapped switch stress, on-resistance and gate hold over the input range
 .csparam vdd_value={vdd}
 .csparam half={vdd/2}
 .csparam stop={stop}
+.csparam levels_stop={4*slot}
 .csparam slot={slot}
 .csparam lead={lead}
 .csparam width={width}
@@ -76,57 +77,71 @@ vsettled settled 0 pwl(0 1 {lead-1n} 1 {lead} 0 {lead+20n} 0 {lead+20n+edge} 1
 + {hold_start+hold-1n} 1 {hold_start+hold} 0 {hold_start+hold+20n} 0 {hold_start+hold+20n+edge} 1)
 
 .save v(settled) v(vdd) v(a) v(b) v(load_source) v(en) v(en_b)
-+ v(xdut.gate) v(xdut.top) v(xdut.bot) v(xdut.ctl) v(xdut.mid) v(xdut.en_bd)
++ v(xdut.gate) v(xdut.top) v(xdut.bot) v(xdut.ctl) v(xdut.mid) v(xdut.en_bd) v(xdut.xd)
 
 .control
-tran 0.05n $&stop
-
-* Terminal pairs of every thin-oxide device. MCAS is thick oxide and is left out. Pairs of two
-* logic nets (en, en_b, en_bd and the node between its two inverters, vdd, vss) are left out too, because they carry the kit driver's own swing,
-* as at every gate that it drives. Junctions to the substrate are far below their breakdown.
-let ms_gs = v(xdut.gate) - v(a)
-let ms_gd = v(xdut.gate) - v(b)
-let ms_ds = v(b) - v(a)
-let min_gs = v(xdut.gate) - v(xdut.bot)
-let min_gd = v(xdut.gate) - v(a)
-let min_ds = v(a) - v(xdut.bot)
-let mbot_gd = v(xdut.en_bd) - v(xdut.bot)
-let mbot_ds = v(xdut.bot)
-let mchg_gs = v(xdut.gate) - v(xdut.top)
-let mchg_gd = v(xdut.gate) - v(vdd)
-let mchg_ds = v(vdd) - v(xdut.top)
-let mtop_gs = v(xdut.ctl) - v(xdut.top)
-let mtop_gd = v(xdut.ctl) - v(xdut.gate)
-let mtop_ds = v(xdut.gate) - v(xdut.top)
-let mup_gd = v(en) - v(xdut.ctl)
-let mup_ds = v(xdut.ctl) - v(vdd)
-let mkick_gs = v(en) - v(xdut.bot)
-let mkick_gd = v(en) - v(xdut.ctl)
-let mkick_ds = v(xdut.ctl) - v(xdut.bot)
-let mtrack_gs = v(xdut.gate) - v(xdut.bot)
-let mtrack_gd = v(xdut.gate) - v(xdut.ctl)
-let mtrack_ds = v(xdut.ctl) - v(xdut.bot)
-let moff_gd = v(en_b) - v(xdut.mid)
-let moff_ds = v(xdut.mid)
-
-* Largest voltage over the whole run, and over the settled states alone (settled is high from
-* 20 ns after each enable edge to the next)
-let worst = 0
-let worst_settled = 0
+* The stress is read twice: over the four levels at a 10 ps step, for the drivers' overshoot of
+* about 50 ps, and over the whole run at 0.05 ns for the hold, whose edges repeat the fourth
+* level's. At tt a 0.05 ns step read the peak 9 mV below a 5 ps step, and 10 ps 3 mV below it.
+set worst = 0
+set worst_settled = 0
 set worst_pair = none
-foreach pair ms_gs ms_gd ms_ds min_gs min_gd min_ds mbot_gd mbot_ds mchg_gs mchg_gd mchg_ds mtop_gs mtop_gd mtop_ds mup_gd mup_ds mkick_gs mkick_gd mkick_ds mtrack_gs mtrack_gd mtrack_ds moff_gd moff_ds
-  let peak = vecmax(abs($pair))
-  let peak_settled = vecmax(abs($pair)*v(settled))
-  if peak > worst
-    let worst = peak
-    set worst_pair = $pair
+foreach step 0.01n 0.05n
+  if $step = 0.01n
+    tran 0.01n $&levels_stop
+  else
+    tran 0.05n $&stop
   end
-  if peak_settled > worst_settled
-    let worst_settled = peak_settled
+
+  * Terminal pairs of every thin-oxide device. MCAS is thick oxide and is left out. Pairs of two
+  * logic nets (en, en_b, en_bd and the node between its two inverters, vdd, vss) are left out
+  * too, because they carry the kit driver's own swing, as at every gate that it drives.
+  * Junctions to the substrate are far below their breakdown.
+  let ms_gs = v(xdut.gate) - v(a)
+  let ms_gd = v(xdut.gate) - v(b)
+  let ms_ds = v(b) - v(a)
+  let min_gs = v(xdut.gate) - v(xdut.bot)
+  let min_gd = v(xdut.gate) - v(a)
+  let min_ds = v(a) - v(xdut.bot)
+  let mbot_gd = v(xdut.en_bd) - v(xdut.bot)
+  let mbot_ds = v(xdut.bot)
+  let mchg_gs = v(xdut.gate) - v(xdut.top)
+  let mchg_gd = v(xdut.gate) - v(vdd)
+  let mchg_ds = v(vdd) - v(xdut.top)
+  let mtop_gs = v(xdut.ctl) - v(xdut.top)
+  let mtop_gd = v(xdut.ctl) - v(xdut.gate)
+  let mtop_ds = v(xdut.gate) - v(xdut.top)
+  let mup_gd = v(en) - v(xdut.ctl)
+  let mup_ds = v(xdut.ctl) - v(vdd)
+  let mup2_gd = v(xdut.xd) - v(xdut.ctl)
+  let mkick_gs = v(en) - v(xdut.bot)
+  let mkick_gd = v(en) - v(xdut.ctl)
+  let mkick_ds = v(xdut.ctl) - v(xdut.bot)
+  let mtrack_gs = v(xdut.gate) - v(xdut.bot)
+  let mtrack_gd = v(xdut.gate) - v(xdut.ctl)
+  let mtrack_ds = v(xdut.ctl) - v(xdut.bot)
+  let moff_gd = v(en_b) - v(xdut.mid)
+  let moff_ds = v(xdut.mid)
+
+  * Largest voltage, and the largest over the settled states alone (settled is high from 20 ns
+  * after each enable edge to the next)
+  foreach pair ms_gs ms_gd ms_ds min_gs min_gd min_ds mbot_gd mbot_ds mchg_gs mchg_gd mchg_ds mtop_gs mtop_gd mtop_ds mup_gd mup_ds mup2_gd mkick_gs mkick_gd mkick_ds mtrack_gs mtrack_gd mtrack_ds moff_gd moff_ds
+    let peak = vecmax(abs($pair))
+    let peak_settled = vecmax(abs($pair)*v(settled))
+    if peak > $worst
+      set worst = "$&peak"
+      set worst_pair = $pair
+    end
+    if peak_settled > $worst_settled
+      set worst_settled = "$&peak_settled"
+    end
   end
 end
+
 * Margins are rounded to 1 mV, because nodes held at a rail sit some tens of uV beyond it in
 * the transient solution.
+let worst = $worst
+let worst_settled = $worst_settled
 let stress_margin = floor(1000*(vdd_value - worst) + 0.5)/1000
 let settled_margin = floor(1000*(vdd_value - worst_settled) + 0.5)/1000
 echo "worst pair: $worst_pair"

@@ -135,9 +135,12 @@ and each repair has a row of its own or a bench that covers it.
        so their kickback cost every kept residue 0.3% to 2% (a gain of 1.97 to 1.99 per step).
      - The strobe is clk AND NOT phoe AND NOT phe, so the comparators decide in the window after the early odd
        phase has opened Cs's top plate and reset when the even phase starts. Their NOR latches hold the
-       decision until the sequencer takes it.
-     - mdac_kept and mdac_kept_slow rows (mdac_settle with the real sub-ADC), at most 0.2% at every corner.
-       With the old strobe the same bench gave 1.19% (fast) and 1.67% (slow) at tt (schematic)
+       decision until the sequencer takes it. The last 0.1% at ff came from the top-plate switch's own
+       charge, split unequally because the two references reached Cs through different resistances. That
+       switch is now smaller and on slower enables, and the switches to vrefp have a wider pfet.
+     - mdac_kept and mdac_kept_slow rows (mdac_settle with the real sub-ADC, reltol 1e-5), at most 0.2% at
+       every corner and crossing. With the old strobe the same bench gave 1.19% (fast) and 1.67% (slow) at tt
+       (schematic)
    * - R12
      - high
      - mdac_settle and ota_loop loaded the MDAC with gate capacitors, so no bench saw the kickback of R11.
@@ -150,10 +153,10 @@ and each repair has a row of its own or a bench that covers it.
        input at ff_cold.
      - The cascode MCAS is an nfet_g5v0d10v5. At turn-on the bottom plate fell to -0.5 V, so MUP and MKICK saw
        up to 2.45 V. A wider MBOT on a delayed en_b now holds it through the top plate's first dump, and a
-       longer MKICK opens MTOP gradually.
+       second pull-up on ctl from the delayed path (MUP2) holds ctl at the supply until en_b has fallen.
      - switch_stress_settled row (bootstrap_switch bench, every corner). The switch_stress row, which counts
-       the transitions too, went from -0.65 to -0.10 V and is still missed (50 to 100 mV of edge feedthrough
-       above the supply for under 100 ps), so it stays in the pending list
+       the transitions too, went from -0.65 to -0.080 V (read at a 10 ps step) and is still missed. What is
+       left is the Miller step of the inverters that drive the switch's gates, so it stays in the pending list
    * - R14
      - medium
      - The load boost (14 units) did not match the tail boost (16 units), and the output common mode dipped

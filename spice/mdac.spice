@@ -33,9 +33,11 @@ xtsv_p vdd vss en_tsv en_tsv_b vcm cs_top_p tgate wn=4 wp=26
 xtsv_n vdd vss en_tsv en_tsv_b vcm cs_top_n tgate wn=4 wp=26
 xxv_p vdd vss en_xv en_xv_b vcm sum_p tgate wn=4 wp=26
 xxv_n vdd vss en_xv en_xv_b vcm sum_n tgate wn=4 wp=26
-* The amplify switch is kept small, because its whole channel loads the summing node.
-xtsx_p vdd vss en_tsx en_tsx_b cs_top_p sum_p tgate wn=2 wp=6
-xtsx_n vdd vss en_tsx en_tsx_b cs_top_n sum_n tgate wn=2 wp=6
+* The amplify switch is kept small, because its whole channel loads the summing node and part
+* of its charge stays there when it opens. Halving it from 2 and 6 um also sped up settling at
+* ss, through the lighter summing node.
+xtsx_p vdd vss en_tsx en_tsx_b cs_top_p sum_p tgate wn=1 wp=3
+xtsx_n vdd vss en_tsx en_tsx_b cs_top_n sum_n tgate wn=1 wp=3
 
 * Reference selection, n side crossed
 * The nfet passes vrefn and the pfet vrefp. The switches to vrefp carry a 16 um pfet, so that

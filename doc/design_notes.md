@@ -35,30 +35,35 @@ had about 1 V across it. The CMFB had to give up 7 of the 10 uA that it puts int
 do it. A cascode at the input pair's current density with its gate on vcm (Mqc) now holds Mqa and Mqb at the
 tail's drain voltage. The boosted output common mode then read 0.889 V at tt and 0.897 V at ss_cold.
 
-**Kept residue short at ff (open).** The residue kept after a d = +-1 step comes out about 1.1 mV short of
-2 Vo - d Vref at ff_cold (0.235%, 0.222% on the schematic) and at ff, 1.62 V and 105 C with low passives (0.246%,
-schematic), while the d = 0 step stays within 0.07% (mdac_settle, `signoff run` on commits 6395f59 and 31426a4).
-Saved waveforms of mdac_settle at ff_cold (extracted OTA) split the loss in two. About half is lost in the amplify
-phase, 0.54 to 0.61 mV against 0.32 mV for d = 0, of which 0.22 mV is the finite gain (the summing nodes sit
-0.105 mV apart for 0.46 V out). The other 0.46 mV is lost in the first 15 ns of the resampling phase, when Cs's
-bottom plate jumps from the reference to the output: the outputs move by 0.3 V, the summing nodes by +-0.19 V,
-and the voltage across Cf, whose top plate only meets gates there, ends 0.46 mV different with the sign of d,
-against 0.01 mV for d = 0. It is not the reference reaching Cs short, as first supposed: the reference at Cs's
-bottom plate settles to within 10 uV. Three attempts are recorded. The floorplan with less wiring on v1ref (see the
-OTA layout) took the extracted figure from 0.295% to 0.235%. Variants of the bootstrapped switch, which carries the
-flip and resampling paths, moved the d = -1 step between 0.151% and 0.223% and the d = +1 step between 0.215% and
-0.235%, never both under 0.2%. The bench's 0.5 ns step was checked by rerunning the same deck at 0.05 ns and
-0.02 ns and with gear integration: the figure converges to about 0.217%, so 0.02% of it was numerical and the rest
-is the circuit. The first stage's boost nodes (difa, difb) end the resampling phase 1.7 and -4.2 mV from where
-the amplify phase left them, with the sign of d, so the adaptive bias's slow recovery from the kick is the next
-suspect; it is not mended yet. The switch's turn-on repair (see the bootstrapped switch) took the figure at ff_cold
-to 0.215% and at ss, -20 C and low passives to 0.153%, but at ff, 1.98 V, -20 C with high passives the d = -1
-step went to 0.278% (d = +1 0.179%), so that crossing now misses too (clean-clone CI on commit 14645b1). A schematic experiment tested the boost-node
-suspect: an nfet of W=0.42 and L=4 with its gate on vdd from each of difa and difb to vss (mdac_settle at ff_cold,
-`--schematic`, commit 83af185 with the two devices added to a copy of the netlist). It cut mdac_settling from
-0.030% to 0.003%, so the boost nodes' slow recovery is the settling tail, but the kept residue stayed at 0.226%
-(0.228% without them), so they do not explain the kept loss. The leak was not adopted, because it would change the
-drawn OTA and every row.
+**Kept residue short at ff.** The residue kept after a d = +-1 step came out about 1 mV short of 2 Vo - d Vref at
+ff_cold (0.215% with the extracted OTA) and at two ff crossings, while d = 0 stayed within 0.07%. Half of it
+appeared in the first nanoseconds of the resampling phase. Three earlier attempts (the floorplan's wiring on v1ref,
+variants of the bootstrapped switch, finer time steps) and a leak on the boost nodes did not remove it. Zero-volt
+probes on every branch of the summing nodes (a copy of the mdac_settle run at ff_cold, extracted OTA) then showed
+where it goes. The top-plate switch of Cs opens at the end of amplify while Cs's bottom plate still sits on the
+selected reference. One half reaches vrefp mostly through the 8 um pfet of its reference switch, the other vrefn
+through the 4 um nfet, and those paths differ in resistance, so at a fast gate edge the two summing nodes took
+different shares of the switch's channel charge: 0.14 fC, or 0.44 mV at the output, with the sign of d. With an
+ideal top-plate switch in the same run the step fell to 0.03 mV, and with ideal reference switches of equal
+resistance to under 0.03 mV. The repair is both halves of the cause. The top-plate switch's enables come from inv_1
+instead of inv_2 and inv_4, so the charge shares out while the switch still conducts, and the switches to vrefp
+carry a 16 um pfet. Each alone took ff_cold from 0.213% to 0.156% and 0.153%, and together to 0.140%. Halving
+the top-plate switch (wn=1, wp=3) then took ff_cold to 0.132% and, through the lighter summing node, mdac_settling
+at ss_cold from 0.079% to 0.060%.
+
+**Kept residue uncertain at the default tolerance.** At ff, 1.98 V and -20 C with high passives the same circuit
+read 0.278% as run by signoff and 0.179% with zero-volt probes added to a copy, because the kept loss is a charge of
+about 0.1 fC on a floating node and reltol 1e-3 lets each step's solution move by more. At reltol 1e-4
+and 1e-5 that corner read 0.174% and 0.176%. The earlier check with 0.05 and 0.02 ns steps and gear integration
+had kept reltol at its default, so it could not see this. mdac_settle now runs at reltol 1e-5, which takes about
+twice as long (93 s to 177 s at that corner).
+
+With all three changes and the switch's edge repair below, `signoff sim signoff/timvra.toml mdac_settle` (extracted
+OTA) gives mdac_kept 0.127% to 0.153% (worst ss_hot), mdac_kept_slow 0.096% to 0.114%, mdac_settling 0.059% to
+0.084% (worst ff_cold) and cm_excursion 30.7 mV, and `signoff sim signoff/crossing.toml mdac_settle` gives
+mdac_kept 0.104% to 0.185%, worst at ff, 1.62 V and 105 C with low passives. There, as at every corner, d = +-1
+still loses 0.05% to 0.09% more than d = 0 in the amplify phase itself. Ideal reference switches and slower
+reference edges did not change that part, and its cause is not known.
 
 ## Sub-ADC
 
@@ -121,7 +126,33 @@ above the supply by the rising edge of their own drivers' inputs, as the kit dri
 1.856 V. Three ways to cut it were tried: 8 fF of gate capacitance on ctl (-0.048 V, but the extra load on the
 flip switches moved mdac_settling at ff_cold with the extracted OTA from 0.084% to 0.101%, over its limit, so it
 was dropped), a wider MBOT (W=3 to 6, the worst pair moves from mbot_gd to mtop_gd), and a pull-in of bot from
-the input through an nfet gated by en (-0.50 V: bot then rises before the gate and the charge pfet sees 2.3 V). The row stays open with its best figure, -0.099 V.
+the input through an nfet gated by en (-0.50 V: bot then rises before the gate and the charge pfet sees 2.3 V). The remaining edge feedthrough is described below.
+
+**Edge feedthrough on ctl and en_bd (open at the drivers' own swing).** With the bottom plate held, the rising en
+still pushed ctl to 1.887 V at tt through MUP and MKICK while the boosted gate sat at 0 V, and the rising xd pushed
+en_bd to 1.846 V while bot sat at 0 V (switch_stress -0.086 V at tt). A second pull-up on ctl, MUP2 (W=1, gate on
+xd), now holds ctl at the supply until en_b has fallen. Alone it gave -0.043 V at tt but -0.059 V at ss_cold,
+because ctl fell later and MOFF's channel charge dipped the gate to -0.032 V with nothing lifting it yet, so
+MKICK went to L=0.2 (from 0.5) to pull ctl down against MUP2 as soon as en rises. MBOT at W=10 (from 6) loads
+en_bd, so the xd edge bumps it less, and MD2N at L=0.6 (from 1) keeps en_bd's fall about 0.3 ns after en_b. With en and
+en_b clipped to the rails in saved waveforms (0.05 ns step), the switch's own edges then read -0.019 to -0.032 V
+at the four corners. Ron, the gate-source voltage and the hold did not change, and turn-on at tt takes about 0.1 ns
+longer. Two variants
+cost the MDAC (mdac_settle at ff_cold, extracted OTA): MKICK at L=0.5 with the wider MBOT gave mdac_settling
+0.090%, and MBOT at W=6 with MKICK at L=0.3 gave mdac_kept 0.227%.
+
+Two gaps in the bench came up on the way. Its 0.05 ns step read the drivers' 50 ps overshoot 9 mV below a 5 ps
+step at tt, and MUP2's gate-drain was not in its list of pairs. The bench now reads the four input levels at a
+10 ps step (3 mV below 5 ps) and includes MUP2. With both, the row reads -0.048 V at tt, -0.080 V at ss_cold,
+-0.052 V at ss_hot and -0.062 V at ff_cold, and -0.036 to -0.080 V at the crossings (`signoff sim` of
+bootstrap_switch in both configurations). The worst pairs are MOFF's gate-drain while mid sits at vss (en_b
+overshoots the supply just before it falls, worst at tt, ss_hot and five crossings), the gate-drain of MUP and
+MKICK while ctl sits at the supply (en dips below vss just before it rises, worst at ss_cold), and MUP2's
+gate-drain while ctl sits at the supply (xd dips the same way, worst at ff_cold). Each equals a pair of logic nets
+that the bench leaves out, because it is the Miller step of the inverter that drives the gate (the kit's drivers
+for en and en_b, the switch's first delay inverter for xd), seen at every gate that inverter drives. About 9 fF of extra load on each enable cut en_b's step from 43 to 18 mV but en's dip
+only from 16 to 13 mV, and a wider MOFF (W=3) caused new excursions at turn-off (-0.066 V at ss_cold), so the row
+stays open.
 
 **Boosted gate drooped at fast and hot.** Over the 7.5 us slow-mode hold the gate-source voltage fell by 481 mV at
 ff, 105 C and 1.62 V (1.49 V to 0.89 V, Ron 419 Ohm at the end), against 4 mV at tt (bootstrap_switch bench,
