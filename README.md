@@ -39,14 +39,14 @@ rows simulate its extracted netlist.
 
 ## Results
 
-Every row of the specification, from `signoff run signoff/timvra.toml` on commit 6e533fa over the four locked
-corners (tt; ss at 1.62 V and -20 C or 105 C; ff at 1.98 V and -20 C), both speed modes where the row asks for
-them. The figure is the worst one over the row's corners, modes and mismatch samples. Every transistor row
-simulates the OTA's extracted layout, and the other blocks as schematics with estimated wire loads. The model rows
-run the behavioural model with parameters from block simulations (extracted OTA) at the same corner and sample.
-Where a row moved by more than a tenth of its margin against the schematic, the schematic figure from `signoff sim
---schematic` stands beside it (commit 6395f59 for the OTA rows, the converter was not run on the schematic). The clean-clone CI run on
-commit 14645b1 produced the same figures to the last digit.
+Every row of the specification, from `signoff run signoff/timvra.toml` in the clean-clone CI run on commit 8fbc873
+over the four locked corners (tt; ss at 1.62 V and -20 C or 105 C; ff at 1.98 V and -20 C), both speed modes where
+the row asks for them. The figure is the worst one over the row's corners, modes and mismatch samples. Every
+transistor row simulates the OTA's extracted layout, and the other blocks as schematics with estimated wire loads.
+The model rows run the behavioural model with parameters from block simulations (extracted OTA) at the same corner
+and sample. Where a row moved by more than a tenth of its margin against the schematic, the schematic figure from
+`signoff sim --schematic` stands beside it (commit 8fbc873 for the MDAC and start-up rows, 6395f59 for the OTA's
+own rows, whose circuit has not changed since; the converter was not run on the schematic).
 
 | Row | Figure | Limit | Margin | Worst at | Source | Schematic |
 |---|---|---|---|---|---|---|
@@ -55,21 +55,21 @@ commit 14645b1 produced the same figures to the last digit.
 | pm_quiescent | 79.1 deg | at least 55 deg | 24.1 deg | ff_cold, speed 1 | extracted OTA | 82.9 deg (ff_cold, speed 1) |
 | pm_boosted | 61.7 deg | at least 55 deg | 6.7 deg | ff_cold, speed 1 | extracted OTA | 64.6 deg (ff_cold, speed 1) |
 | pm_common_mode | 70.1 deg | at least 55 deg | 15.1 deg | tt, speed 1 | extracted OTA | 74.0 deg (tt, speed 1) |
-| startup_cm | 15.6 mV | at most 30 mV | 14.4 mV | ss_cold | extracted OTA |  |
-| startup_tail | 0.044 % | at most 10 % | 9.96 % | ss_hot | extracted OTA |  |
-| mdac_settling | 0.081 % | at most 0.1 % | 0.019 % | ss_cold | extracted OTA | 0.022 % (ss_hot) |
-| mdac_psrr | 54.8 dB | at least 40 dB | 14.8 dB | ss_hot, mismatch sample 3 | extracted OTA | 57.6 dB (ss_hot, 2 samples a corner) |
+| startup_cm | 16.8 mV | at most 30 mV | 13.2 mV | ss_cold | extracted OTA | |
+| startup_tail | 0.62 % | at most 10 % | 9.38 % | ss_hot | extracted OTA |  |
+| mdac_settling | 0.084 % | at most 0.1 % | 0.016 % | ff_cold | extracted OTA | 0.024 % (ss_hot) |
+| mdac_psrr | 52.3 dB | at least 40 dB | 12.3 dB | ss_hot, mismatch sample 4 | extracted OTA | 57.2 dB (ss_hot, 2 samples a corner) |
 | dc_fast | 0 LSB | at most 2 LSB | 2 LSB | every corner | extracted OTA | |
 | dc_fast_typical | 0 LSB | at most 1 LSB | 1 LSB | tt | extracted OTA | |
 | dc_slow_typical | 0 LSB | at most 1 LSB | 1 LSB | tt | extracted OTA | |
-| dc_fast_mismatch | 1 LSB | at most 2 LSB | 1 LSB | tt, mismatch sample 3 | extracted OTA | |
-| offset (reported) | 0 to 2 LSB | within 128 LSB | 126 LSB | tt, mismatch sample 2 | extracted OTA | |
-| power_fast | 0.582 mW | at most 1.4 mW | 0.818 mW | tt | extracted OTA | |
+| dc_fast_mismatch | 0 LSB | at most 2 LSB | 2 LSB | tt, every mismatch sample | extracted OTA | |
+| offset (reported) | -1 to 0 LSB | within 128 LSB | 127 LSB | tt, mismatch sample 3 | extracted OTA | |
+| power_fast | 0.583 mW | at most 1.4 mW | 0.817 mW | tt | extracted OTA | |
 | power_slow | 0.171 mW | at most 0.4 mW | 0.229 mW | tt | extracted OTA | |
 | model_agreement | 0 LSB | at most 1 LSB | 1 LSB | every corner | model against extracted OTA | |
-| sndr | 49.24 dB | at least 45 dB | 4.24 dB | ff_cold | model | |
-| sndr_mismatch | 46.66 dB | at least 45 dB | 1.66 dB | tt, mismatch sample 2 | model | |
-| sndr_ripple (stretch) | 49.24 dB | at least 47 dB | 2.24 dB | ff_cold | model | |
+| sndr | 49.24 dB | at least 45 dB | 4.24 dB | ss_hot | model | |
+| sndr_mismatch | 46.24 dB | at least 45 dB | 1.24 dB | tt, mismatch sample 4 | model | |
+| sndr_ripple (stretch) | 49.25 dB | at least 47 dB | 2.25 dB | ss_hot | model | |
 | logic_bench | 0 failures | 0 | 0 | | RTL in Icarus | |
 | logic_reset | 0 unknowns | 0 | 0 | | RTL in Icarus | |
 | flow_drc | 0 | 0 | 0 | | routed sequencer, stock OpenROAD flow | |
@@ -79,8 +79,8 @@ commit 14645b1 produced the same figures to the last digit.
 | flow_hold_fast | 0.177 ns | at least 0 ns | 0.177 ns | ff_n40C_1v95 | routed sequencer | |
 
 The five DC points read 8, 68, 128, 188 and 248 at every corner in fast mode and at tt in slow mode, the ideal
-codes, and the first conversion after reset is one of them. The largest error with mismatch is one code
-(sample 3: 9, 68, 129, 189, 249). The model gives the same five codes as the transistors at every corner. Its SNDR is for a -0.5 dBFS sine of 1201 cycles in 4096 samples at 500 kS/s, and the ideal 8-bit
+codes, and the first conversion after reset is one of them. With mismatch, sample 3 reads 7, 67, 127, 187 and
+247, one code of offset and no other error, and the other three samples read the ideal codes. The model gives the same five codes as the transistors at every corner. Its SNDR is for a -0.5 dBFS sine of 1201 cycles in 4096 samples at 500 kS/s, and the ideal 8-bit
 quantiser gives 49.4 dB there. The noise in it is an estimate (the exact kT/C of Cf and of every resampling of
 Cs, and the OTA's output noise in hold from `.noise`). The supply ripple of sndr_ripple runs at 1.0404 MHz and
 not at exactly 1 MHz, because 1 MHz is twice the conversion rate and would alias to DC, where it only moves the
@@ -92,10 +92,10 @@ The project's own rows, from the same run, cover the repairs of the first landin
 | Row | Figure | Limit | Margin | Worst at | Source | Schematic |
 |---|---|---|---|---|---|---|
 | speed_change | 0 LSB | at most 2 LSB | 2 LSB | tt and ss_cold | extracted OTA | |
-| mdac_kept | 0.215 % | at most 0.2 % | missed by 0.015 %, pending | ff_cold | extracted OTA | 0.222 % (ff_cold, before the switch repair) |
-| mdac_kept_slow | 0.187 % | at most 0.2 % | 0.013 % | ff_cold | extracted OTA | 0.225 % (ff_cold, before the switch repair) |
-| cm_excursion | 30.9 mV | at most 50 mV | 19.1 mV | ss_hot | extracted OTA | 23.2 mV (ss_hot) |
-| switch_stress | -0.099 V | at least 0 V | missed by 0.099 V, pending | ss_hot | schematic | |
+| mdac_kept | 0.153 % | at most 0.2 % | 0.047 % | ss_hot | extracted OTA | 0.145 % (ss_hot) |
+| mdac_kept_slow | 0.114 % | at most 0.2 % | 0.086 % | ss_hot | extracted OTA | 0.126 % (ss_hot) |
+| cm_excursion | 30.7 mV | at most 50 mV | 19.3 mV | ss_hot | extracted OTA | 22.8 mV (ss_hot) |
+| switch_stress | -0.080 V | at least 0 V | missed by 0.080 V, pending | ss_cold | schematic | |
 | switch_stress_settled | 0 V | at least 0 V | 0 V | every corner | schematic | |
 | comparator_threshold | 0.080 V | at most 0.1 V | 0.020 V | ss_cold | schematic | |
 | comparator_offset | 8.54 mV sigma | at most 10 mV | 1.46 mV | tt, 8 samples | schematic | |
@@ -132,7 +132,7 @@ converter configuration mdac_psrr fell to 29.3 dB. The design notes keep that ca
 
 ## Crossings
 
-`signoff run signoff/crossing.toml` (clean-clone CI on commit 14645b1, schematic) runs each block's short bench at the crossings of
+`signoff run signoff/crossing.toml` (clean-clone CI on commit 8fbc873, schematic) runs each block's short bench at the crossings of
 the specification's ranges: slow and cold (ss, 1.62 V, -20 C, with high and with low passives), fast and hot at
 both supplies (ff, 105 C, 1.62 V and 1.98 V), and passives against transistors (ss at 1.62 V and 105 C with low
 passives, ff at 1.98 V and -20 C with high passives).
@@ -145,7 +145,7 @@ passives, ff at 1.98 V and -20 C with high passives).
 | pm_common_mode | 71.1 deg | at least 55 deg | 16.1 deg | ss_hot_rc_low, speed 1 |
 | pair_headroom | 0.492 V | at least 0.15 V | 0.342 V | ss_cold, speed 1 |
 | tgate_vcm | 837 Ohm | at most 1 kOhm | 163 Ohm | ss_cold |
-| bootstrap_stress | -0.099 V | at least 0 V | missed, pending | ss_hot_rc_low |
+| bootstrap_stress | -0.080 V | at least 0 V | missed, pending | ss_cold |
 | bootstrap_stress_settled | 0 V | at least 0 V | 0 V | every corner |
 | comparator_threshold | 0.080 V | at most 0.1 V | 0.020 V | ss_cold |
 | comparator_decision | 1.39 ns | at most 2.2 ns | 0.81 ns | ss_cold_rc_low |
@@ -158,9 +158,9 @@ passives, ff at 1.98 V and -20 C with high passives).
 | early_advance | 0.74 ns | at least 0.5 ns | 0.24 ns | ff_cold_rc_high |
 | enable_glitches | 0 | 0 | 0 | every corner |
 | enable_separation | 0.42 ns | at least 0 ns | 0.42 ns | ff_cold_rc_high |
-| mdac_settling | 0.073 % | at most 0.1 % | 0.027 % | ff_cold_rc_high |
-| mdac_cm_excursion | 23.5 mV | at most 50 mV | 26.5 mV | ss_cold_rc_low |
-| mdac_kept | 0.278 % | at most 0.2 % | missed, pending | ff_cold_rc_high |
+| mdac_settling | 0.013 % | at most 0.1 % | 0.087 % | ff_cold_rc_high |
+| mdac_cm_excursion | 23.4 mV | at most 50 mV | 26.6 mV | ss_cold_rc_low |
+| mdac_kept | 0.185 % | at most 0.2 % | 0.015 % | ff_hot_low |
 
 The crossing configuration simulates every block as a schematic.
 
@@ -218,16 +218,19 @@ CI (`.ci/run`) installs what it needs, builds the netlists, the layout and the s
 
 ## Run times
 
-A whole `.ci/run` on a clean clone of commit 14645b1 with an empty HOME took 2226 s (37 min 6 s) of wall time on
-this machine, and 2222 s on commit 295429c with the same figures, with one thread in every ngspice run and signoff running up to eight simulations at once. CI
-prints its own wall time on its last line. That is over the 30 minutes aimed at, for three reasons. The converter
-rows simulate the extracted OTA, which made the converter runs about 1.5 times slower. Each fast converter run now
-also runs the model's block simulations for model_agreement (123 to 151 s of CPU each), and the model bench runs
-at four corners and four samples (182 to 224 s each). And signoff starts the runs in the order of the locked rows,
-so the slow converter run, the longest one, starts several minutes in. Inside that CI run the converter's own
-ngspice run took 346 to 394 s of CPU in fast mode (11.1 us), 902 s in slow mode at tt (44.5 us) and 353 to 361 s
-for the speed-change runs. The earlier runs on commits b2c20ee and fa254ce, before the model and the flow, took
-2003 s and 1569 s.
+A whole `.ci/run` on a clean clone of commit 8fbc873 with an empty HOME took 3163 s (52 min 43 s) of wall time on
+this machine, with one thread in every ngspice run and signoff running up to eight simulations at once. CI prints
+its own wall time on its last line. That is well over the 30 minutes aimed at, for four reasons. The converter
+rows simulate the extracted OTA, which made the converter runs about 1.5 times slower. Each fast converter run also
+runs the model's block simulations for model_agreement, and the model bench runs at four corners and four samples.
+The MDAC bench, which those block simulations reuse, runs at reltol 1e-5, because its kept-residue figure is a
+charge of about 0.1 fC and moved by up to 0.1% at the default tolerance (design notes), and that doubled its time.
+And signoff starts the runs in the order of the locked rows, so the slow converter run, the longest one, starts
+several minutes in. Inside that CI run the converter's own ngspice run took 368 to 394 s of CPU in fast mode
+(11.1 us), 931 s in slow mode at tt (44.5 us) and 340 to 371 s for the speed-change runs, and the model's block
+simulations 250 to 281 s in each fast converter run (123 to 151 s before the tolerance change). The earlier
+clean-clone runs took 2226 s on commit 14645b1, and 2003 s and 1569 s on commits b2c20ee and fa254ce, before the
+model and the flow.
 
 ## Runs outside CI
 

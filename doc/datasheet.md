@@ -80,7 +80,7 @@ signoff/timvra.toml`, which gives the worst figure and where it occurred.
 
 ### Converter
 
-From `signoff run signoff/timvra.toml` on commit 6e533fa at the four corners, the OTA extracted and the other
+From `signoff run signoff/timvra.toml` in the clean-clone CI run on commit 8fbc873 at the four corners, the OTA extracted and the other
 blocks as schematics. The model rows run the behavioural model with parameters from block simulations at the same
 corner and mismatch sample.
 
@@ -91,21 +91,21 @@ corner and mismatch sample.
 | pm_quiescent | 79.1 deg | at least 55 deg | 24.1 deg | ff_cold, fast mode | extracted OTA |
 | pm_boosted | 61.7 deg | at least 55 deg | 6.7 deg | ff_cold, fast mode | extracted OTA |
 | pm_common_mode | 70.1 deg | at least 55 deg | 15.1 deg | tt, fast mode | extracted OTA |
-| startup_cm | 15.6 mV | at most 30 mV | 14.4 mV | ss_cold | extracted OTA |
-| startup_tail | 0.044 % | at most 10 % | 9.96 % | ss_hot | extracted OTA |
-| mdac_settling | 0.081 % | at most 0.1 % | 0.019 % | ss_cold | extracted OTA |
-| mdac_psrr | 54.8 dB | at least 40 dB | 14.8 dB | ss_hot, mismatch sample 3 | extracted OTA |
+| startup_cm | 16.8 mV | at most 30 mV | 13.2 mV | ss_cold | extracted OTA |
+| startup_tail | 0.62 % | at most 10 % | 9.38 % | ss_hot | extracted OTA |
+| mdac_settling | 0.084 % | at most 0.1 % | 0.016 % | ff_cold | extracted OTA |
+| mdac_psrr | 52.3 dB | at least 40 dB | 12.3 dB | ss_hot, mismatch sample 4 | extracted OTA |
 | dc_fast | 0 LSB | at most 2 LSB | 2 LSB | every corner | extracted OTA |
 | dc_fast_typical | 0 LSB | at most 1 LSB | 1 LSB | tt | extracted OTA |
 | dc_slow_typical | 0 LSB | at most 1 LSB | 1 LSB | tt | extracted OTA |
-| dc_fast_mismatch | 1 LSB | at most 2 LSB | 1 LSB | tt, mismatch sample 3 | extracted OTA |
-| offset (reported) | 0 to 2 LSB | within 128 LSB | 126 LSB | tt, mismatch sample 2 | extracted OTA |
-| power_fast | 0.582 mW | at most 1.4 mW | 0.818 mW | tt | extracted OTA |
+| dc_fast_mismatch | 0 LSB | at most 2 LSB | 2 LSB | tt, every mismatch sample | extracted OTA |
+| offset (reported) | -1 to 0 LSB | within 128 LSB | 127 LSB | tt, mismatch sample 3 | extracted OTA |
+| power_fast | 0.583 mW | at most 1.4 mW | 0.817 mW | tt | extracted OTA |
 | power_slow | 0.171 mW | at most 0.4 mW | 0.229 mW | tt | extracted OTA |
 | model_agreement | 0 LSB | at most 1 LSB | 1 LSB | every corner | model against extracted OTA |
-| sndr | 49.24 dB | at least 45 dB | 4.24 dB | ff_cold | model |
-| sndr_mismatch | 46.66 dB | at least 45 dB | 1.66 dB | tt, mismatch sample 2 | model |
-| sndr_ripple (stretch) | 49.24 dB | at least 47 dB | 2.24 dB | ff_cold | model |
+| sndr | 49.24 dB | at least 45 dB | 4.24 dB | ss_hot | model |
+| sndr_mismatch | 46.24 dB | at least 45 dB | 1.24 dB | tt, mismatch sample 4 | model |
+| sndr_ripple (stretch) | 49.25 dB | at least 47 dB | 2.25 dB | ss_hot | model |
 | logic_bench | 0 failures | 0 | 0 | | RTL in Icarus |
 | logic_reset | 0 unknowns | 0 | 0 | | RTL in Icarus |
 | flow_drc | 0 violations | 0 violations | 0 | | routed sequencer |
@@ -114,10 +114,10 @@ corner and mismatch sample.
 | flow_setup_fast | 0.823 ns | at least 0 ns | 0.823 ns | ff_n40C_1v95 | routed sequencer |
 | flow_hold_fast | 0.177 ns | at least 0 ns | 0.177 ns | ff_n40C_1v95 | routed sequencer |
 | speed_change | 0 LSB | at most 2 LSB | 2 LSB | tt and ss_cold | extracted OTA |
-| mdac_kept | 0.215 % | at most 0.2 % | missed by 0.015 % | ff_cold | extracted OTA |
-| mdac_kept_slow | 0.187 % | at most 0.2 % | 0.013 % | ff_cold | extracted OTA |
-| cm_excursion | 30.9 mV | at most 50 mV | 19.1 mV | ss_hot | extracted OTA |
-| switch_stress | -0.099 V | at least 0 V | missed by 0.099 V | ss_hot | schematic |
+| mdac_kept | 0.153 % | at most 0.2 % | 0.047 % | ss_hot | extracted OTA |
+| mdac_kept_slow | 0.114 % | at most 0.2 % | 0.086 % | ss_hot | extracted OTA |
+| cm_excursion | 30.7 mV | at most 50 mV | 19.3 mV | ss_hot | extracted OTA |
+| switch_stress | -0.080 V | at least 0 V | missed by 0.080 V | ss_cold | schematic |
 | switch_stress_settled | 0 V | at least 0 V | 0 V | every corner | schematic |
 | comparator_threshold | 0.080 V | at most 0.1 V | 0.020 V | ss_cold | schematic |
 | comparator_offset | 8.54 mV sigma | at most 10 mV | 1.46 mV | tt, 8 samples | schematic |
@@ -127,10 +127,9 @@ corner in fast mode and at tt in slow mode, which are the ideal codes, and the m
 SNDR is that of a -0.5 dBFS sine of 1201 cycles in 4096 samples at 500 kS/s, where an ideal 8-bit quantiser gives
 49.4 dB. Its noise is an estimate that holds the exact kT/C of Cf and of every resampling of Cs and the OTA's
 output noise in hold. The ripple of sndr_ripple (50 mV) runs at 1.0404 MHz, because a ripple at exactly 1 MHz is
-twice the conversion rate and aliases to DC. Two rows are not met and stay open on the pending list. The residue
-kept after a d = +-1 step is about 1 mV short at ff_cold, half of it lost in the amplify phase and half when the
-bottom plate of Cs jumps from the reference to the output. The bootstrapped switch still sees 50 mV to 100 mV
-above the supply for under 100 ps at its enable edges.
+twice the conversion rate and aliases to DC. One row is not met and stays open on the pending list: at its
+enable edges the bootstrapped switch still sees up to 80 mV above the supply for under 100 ps, the Miller step of
+the inverters that drive its gates.
 
 ### Drawn OTA
 
@@ -144,7 +143,7 @@ into ib in place of the bias mirror. DRC (KLayout and Magic) has no violation, a
 
 ### Crossings
 
-From `signoff run signoff/crossing.toml` in the clean-clone CI run on commit 14645b1, every block as a schematic, at the crossings of the
+From `signoff run signoff/crossing.toml` in the clean-clone CI run on commit 8fbc873, every block as a schematic, at the crossings of the
 ranges: slow and cold with high and with low passives, fast and hot at both supplies, and passives against
 transistors.
 
@@ -156,7 +155,7 @@ transistors.
 | pm_common_mode | 71.1 deg | at least 55 deg | 16.1 deg | ss_hot_rc_low, fast mode | schematic |
 | pair_headroom | 0.492 V | at least 0.15 V | 0.342 V | ss_cold, fast mode | schematic |
 | tgate_vcm | 837 Ohm | at most 1 kOhm | 163 Ohm | ss_cold | schematic |
-| bootstrap_stress | -0.099 V | at least 0 V | missed by 0.099 V | ss_hot_rc_low | schematic |
+| bootstrap_stress | -0.080 V | at least 0 V | missed by 0.080 V | ss_cold | schematic |
 | bootstrap_stress_settled | 0 V | at least 0 V | 0 V | every corner | schematic |
 | comparator_threshold | 0.080 V | at most 0.1 V | 0.020 V | ss_cold | schematic |
 | comparator_decision | 1.39 ns | at most 2.2 ns | 0.81 ns | ss_cold_rc_low | schematic |
@@ -169,9 +168,9 @@ transistors.
 | early_advance | 0.74 ns | at least 0.5 ns | 0.24 ns | ff_cold_rc_high | schematic |
 | enable_glitches | 0 | 0 | 0 | every corner | schematic |
 | enable_separation | 0.42 ns | at least 0 ns | 0.42 ns | ff_cold_rc_high | schematic |
-| mdac_settling | 0.073 % | at most 0.1 % | 0.027 % | ff_cold_rc_high | schematic |
-| mdac_cm_excursion | 23.5 mV | at most 50 mV | 26.5 mV | ss_cold_rc_low | schematic |
-| mdac_kept | 0.278 % | at most 0.2 % | missed by 0.078 % | ff_cold_rc_high | schematic |
+| mdac_settling | 0.013 % | at most 0.1 % | 0.087 % | ff_cold_rc_high | schematic |
+| mdac_cm_excursion | 23.4 mV | at most 50 mV | 26.6 mV | ss_cold_rc_low | schematic |
+| mdac_kept | 0.185 % | at most 0.2 % | 0.015 % | ff_hot_low | schematic |
 
 ## Plots
 
@@ -202,7 +201,7 @@ and the error is taken against the value at 600 ns, as the mdac_settling row doe
 
 The OTA's bars are the supply current of the ota_gain deck at its operating point at tt, which includes the current
 into ib. The converter's bars are the power_fast and power_slow rows of `signoff run signoff/timvra.toml` in the
-clean-clone CI run on commit 14645b1 (0.582 mW and 0.171 mW), drawn with `TIMVRA_VALUES` pointing at that run's
+clean-clone CI run on commit 8fbc873 (0.583 mW and 0.171 mW), drawn with `TIMVRA_VALUES` pointing at that run's
 `spec/values.csv`.
 
 ### OTA layout
@@ -224,10 +223,11 @@ it.
 
 ![Model DNL and INL at tt](model_dnl_inl.png)
 
-The behavioural model at tt, nominal, from `signoff sim signoff/timvra.toml model --corner tt --samples 0` on
-commit 6cf4a16, with its parameters from that run's block simulations (extracted OTA). The ramp has 64 points a
+The behavioural model at tt, nominal, from the model bench of `signoff run signoff/timvra.toml` in the clean-clone
+CI run on commit 8fbc873, with its parameters from that run's block simulations (extracted OTA), drawn with
+`TIMVRA_MODEL_RUN` pointing at that run's `spec/model/tt`. The ramp has 64 points a
 code and no noise. The INL is the running sum of the DNL with no end-point fit, so its slope is the gain error of
-the residue steps (0.31 LSB over the range), and the largest DNL is 0.05 LSB.
+the residue steps (0.30 LSB over the range), and the largest DNL is 0.05 LSB.
 
 ### Model spectrum
 
