@@ -54,14 +54,15 @@ at ss_cold from 0.079% to 0.060%.
 **Kept residue uncertain at the default tolerance.** At ff, 1.98 V and -20 C with high passives the same circuit
 read 0.278% as run by signoff and 0.179% with zero-volt probes added to a copy, because the kept loss is a charge of
 about 0.1 fC on a floating node and reltol 1e-3 lets each step's solution move by more. At reltol 1e-4
-and 1e-5 that corner read 0.174% and 0.176%. The earlier check with 0.05 and 0.02 ns steps and gear integration
+and 1e-5 that corner read 0.177% and 0.176%. The earlier check with 0.05 and 0.02 ns steps and gear integration
 had kept reltol at its default, so it could not see this. mdac_settle now runs at reltol 1e-5, which takes about
 twice as long (93 s to 177 s at that corner).
 
-With all three changes and the switch's edge repair below, `signoff sim signoff/timvra.toml mdac_settle` (extracted
-OTA) gives mdac_kept 0.127% to 0.153% (worst ss_hot), mdac_kept_slow 0.096% to 0.114%, mdac_settling 0.059% to
-0.084% (worst ff_cold) and cm_excursion 30.7 mV, and `signoff sim signoff/crossing.toml mdac_settle` gives
-mdac_kept 0.104% to 0.185%, worst at ff, 1.62 V and 105 C with low passives. There, as at every corner, d = +-1
+With all three changes and the switch's edge repair below, `signoff sim signoff/timvra.toml mdac_settle` on commit
+8fbc873 (extracted OTA, the same figures as that commit's clean-clone CI run) gives mdac_kept 0.127% to 0.153%
+(worst ss_hot), mdac_kept_slow 0.096% to 0.114%, mdac_settling 0.059% to 0.084% (worst ff_cold) and cm_excursion
+30.7 mV, and `signoff sim signoff/crossing.toml mdac_settle` gives mdac_kept 0.104% to 0.185%, worst at ff,
+1.62 V and 105 C with low passives. There, as at every corner, d = +-1
 still loses 0.05% to 0.09% more than d = 0 in the amplify phase itself. Ideal reference switches and slower
 reference edges did not change that part, and its cause is not known.
 
