@@ -152,8 +152,11 @@ MKICK while ctl sits at the supply (en dips below vss just before it rises, wors
 gate-drain while ctl sits at the supply (xd dips the same way, worst at ff_cold). Each equals a pair of logic nets
 that the bench leaves out, because it is the Miller step of the inverter that drives the gate (the kit's drivers
 for en and en_b, the switch's first delay inverter for xd), seen at every gate that inverter drives. About 9 fF of extra load on each enable cut en_b's step from 43 to 18 mV but en's dip
-only from 16 to 13 mV, and a wider MOFF (W=3) caused new excursions at turn-off (-0.066 V at ss_cold), so the row
-stays open.
+only from 16 to 13 mV, and a wider MOFF (W=3) caused new excursions at turn-off (-0.066 V at ss_cold). Thick-oxide
+devices (g5v0d10v5, L=0.5) for MOFF, MKICK, MUP and MUP2 take those pairs out of the thin-oxide list, but in that
+variant the boosted gate dips below vss and MCHG's gate-drain becomes the worst pair (-0.140 V at tt, -0.124 V at
+ss_cold, a copy of the switch and the bench with those pairs left out), so it was dropped and the row stays
+open.
 
 **Boosted gate drooped at fast and hot.** Over the 7.5 us slow-mode hold the gate-source voltage fell by 481 mV at
 ff, 105 C and 1.62 V (1.49 V to 0.89 V, Ron 419 Ohm at the end), against 4 mV at tt (bootstrap_switch bench,
