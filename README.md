@@ -219,7 +219,9 @@ CI (`.ci/run`) installs what it needs, builds the netlists, the layout and the s
 ## Run times
 
 A whole `.ci/run` on a clean clone of commit 8fbc873 with an empty HOME took 3163 s (52 min 43 s) of wall time on
-this machine, with one thread in every ngspice run and signoff running up to eight simulations at once. CI prints
+this machine, with one thread in every ngspice run and signoff running up to eight simulations at once. A second
+clean clone of commit 33fb8ee, which changed only documents and the reasons in the pending list, took 3478 s and
+gave the same figures. CI prints
 its own wall time on its last line. That is well over the 30 minutes aimed at, for four reasons. The converter
 rows simulate the extracted OTA, which made the converter runs about 1.5 times slower. Each fast converter run also
 runs the model's block simulations for model_agreement, and the model bench runs at four corners and four samples.
