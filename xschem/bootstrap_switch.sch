@@ -67,7 +67,7 @@ C {devices/lab_pin.sym} 580 600 0 0 {name=l28 lab=en}
 C {devices/lab_pin.sym} 620 630 0 1 {name=l29 lab=bot}
 C {devices/lab_pin.sym} 620 600 0 1 {name=l30 lab=vss}
 T {L=0.2: pulls ctl down against MUP2 as soon as en rises, so MTOP starts lifting the gate
-while MOFF lets go, which cancels the dip from MOFF's channel charge} 660 610 0 0 0.2 0.2 {}
+while MOFF lets go, which shrinks the dip from MOFF's channel charge} 660 610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 800 0 0 {name=MTRACK W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 770 0 1 {name=l31 lab=ctl}
 C {devices/lab_pin.sym} 580 800 0 0 {name=l32 lab=gate}
