@@ -83,8 +83,10 @@ def pwl(points, offset, scale):
     return " ".join(f"{time:.9g} {offset + scale * value:.6g}" for time, value in points)
 
 
-def deck(mode, vdd, header, netlist, top):
-    conversions = plan(mode)
+def deck(mode, vdd, header, netlist, top, conversions=None, initial=()):
+    """The converter deck for a mode's plan, or for the conversions given, with .ic lines for a start
+    from a set state."""
+    conversions = conversions or plan(mode)
     clock, speed, vin, _, stop = stimulus(conversions)
     release = RELEASE_PERIODS * conversions[0][0][0]
     lines = [
@@ -124,6 +126,7 @@ def deck(mode, vdd, header, netlist, top):
         "xdut vdd 0 vdd 0 vinp vinn vrefp vrefn vcm ibias clk speed rst_n",
         "+ code0 code1 code2 code3 code4 code5 code6 code7 valid timvra",
         "",
+        *initial,
         f".tran 0.5n {stop:.6g}",
         ".control",
         "set wr_singlescale",
