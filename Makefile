@@ -65,7 +65,7 @@ signoff: all
 datasheet: all
 	python3 xschem/ota_png.py
 	$${PYTHON_EXE:-python3} layout/ota_png.py
-	python3 doc/plots.py
+	PYTHONPATH=. python3 doc/plots.py
 
 # Runs outside CI, each kept in build/runs/ and recorded in doc/design_review.rst
 runs: drivers-corners input-cm crossing

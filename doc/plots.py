@@ -12,6 +12,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
+from timvra import tail_bench  # noqa: E402
+
 WORK = "build/datasheet"
 CONVERTER_VALUES = os.environ.get("TIMVRA_VALUES", "build/signoff/timvra/spec/values.csv")
 # the model run at tt, by default the one of the last signoff run
@@ -52,13 +54,17 @@ def bench_deck(config, bench, corner, folder, extra=()):
     return {name: os.path.join(runs, name) for name in found}
 
 
-def ngspice(folder, deck_text, name):
+def ngspice(folder, deck_text, name, startup=None):
+    """Runs a deck in a run folder, with the start-up file that signoff wrote for that run where one is
+    given (it turns off the model check that the kit's hvt devices fail at ss and 105 C)."""
     deck = os.path.join(folder, f"{name}.sp")
     with open(deck, "w") as handle:
         handle.write(deck_text)
     log = os.path.join(folder, f"{name}.log")
+    environment = dict(os.environ, SPICE_USERINIT_DIR=startup) if startup else None
     with open(log, "w") as handle:
-        run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=handle, stderr=subprocess.STDOUT, timeout=900)
+        run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=handle, stderr=subprocess.STDOUT, timeout=1800,
+            env=environment)
     text = open(log).read()
     if re.search(r"^\s*Error", text, re.M) or "simulation(s) aborted" in text:
         fail(f"ngspice reported an error, see {log}")
@@ -195,6 +201,62 @@ def plot_settling():
     save(figure, "mdac_settling")
 
 
+# Tail current and residue through the worst amplify step, where the boost acts
+def plot_boost():
+    runs = bench_deck("signoff/timvra.toml", "mdac_settle", "ss_hot", "boost", ["--at", "speed=1"])
+    fast = [path for name, path in runs.items() if name in ("ss_hot", "ss_hot_speed_1", "ss_hot_speed_1.0")]
+    if len(fast) != 1:
+        fail(f"no single fast-mode mdac_settle run at ss_hot among {sorted(runs)}")
+    folder = fast[0]
+    text = open(os.path.join(folder, "run.sp")).read()
+    if ".tran 0.5n {c3+conv}" not in text:
+        fail(f"{folder}/run.sp is not the mdac_settle deck this script expects")
+    try:
+        devices = tail_bench.tail_devices(open(os.path.join(folder, "cells.spice")).read())
+    except (OSError, tail_bench.NetlistError) as error:
+        fail(f"no tail devices in {folder}/cells.spice: {error}")
+    saves, current = tail_bench.probes(devices, "xmdac.xota")
+    text = "\n".join(line for line in text.splitlines() if not line.startswith(".meas"))
+    text = text.replace(".tran 0.5n {c3+conv}", f".save {saves}\n.tran 0.5n {{c3+conv}}\n.csparam c1={{c1}} "
+                        "c2={c2} ta={ta}\n.control\nrun\nset wr_singlescale\n"
+                        f"let tail = {current}\nwrdata boost.txt v(outp) v(outn) tail\n"
+                        "echo \"c1 = $&c1\"\necho \"c2 = $&c2\"\necho \"ta = $&ta\"\n.endc", 1)
+    startup = os.path.abspath(os.path.join(WORK, "boost", "spice"))
+    if not os.path.isfile(os.path.join(startup, ".spiceinit")):
+        fail(f"signoff left no start-up file in {startup}")
+    log = ngspice(folder, text, "boost", startup)
+    time, outp, outn, tail = columns(os.path.join(folder, "boost.txt"), 4)
+    differential = outp - outn
+    start = printed(log, "ta", folder)
+
+    # the worse of the two reference steps at 80 ns
+    steps = []
+    for edge, label in ((printed(log, "c1", folder), "d = +1"), (printed(log, "c2", folder), "d = -1")):
+        final = np.interp(edge + start + 600e-9, time, differential)
+        error = abs(np.interp(edge + start + 80e-9, time, differential) - final) / abs(final)
+        steps.append((error, edge, label))
+    _, edge, label = max(steps)
+    window = (time >= edge + start - 20e-9) & (time <= edge + start + 200e-9)
+    elapsed = (time[window] - edge - start) * 1e9
+    quiescent = np.median(tail[(time >= edge + start - 100e-9) & (time <= edge + start - 10e-9)])
+
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(7.5, 5.5), sharex=True)
+    top.plot(elapsed, tail[window] * 1e6)
+    top.axhline(quiescent * 1e6, color="grey", linewidth=0.8, linestyle="--")
+    top.text(150, quiescent * 1e6 * 1.15, f"quiescent {quiescent * 1e6:.1f} uA", fontsize=8, color="grey")
+    top.set_ylabel("first-stage tail current (uA)")
+    top.grid(True, linewidth=0.3)
+    bottom.plot(elapsed, differential[window])
+    bottom.axvline(80, color="red", linewidth=0.8)
+    bottom.set_ylabel("outp - outn (V)")
+    bottom.set_xlabel("time from the amplify edge (ns)")
+    bottom.grid(True, linewidth=0.3)
+    top.set_title(f"Adaptive bias in the worst amplify step ({label}), fast mode, ss_hot, extracted OTA\n"
+                  "mdac_settle deck of signoff sim signoff/timvra.toml --corner ss_hot --at speed=1", fontsize=9)
+    figure.tight_layout()
+    save(figure, "boost")
+
+
 # Power in both modes
 def converter_power():
     if not os.path.isfile(CONVERTER_VALUES):
@@ -268,7 +330,7 @@ def plot_spectrum():
     save(figure, "model_spectrum")
 
 
-PLOTS = ["bode", "settling", "power", "dnl_inl", "spectrum"]
+PLOTS = ["bode", "settling", "boost", "power", "dnl_inl", "spectrum"]
 MODEL_FILES = {"dnl_inl": "transfer.txt", "spectrum": "spectrum.txt"}
 
 
@@ -282,7 +344,7 @@ def main():
     if unknown:
         fail(f"no plot called {', '.join(sorted(unknown))}")
     if not chosen:
-        chosen = ["bode", "settling", "power"]
+        chosen = ["bode", "settling", "boost", "power"]
         for plot, name in MODEL_FILES.items():
             if os.path.isfile(os.path.join(MODEL_RUN, name)):
                 chosen.append(plot)
@@ -295,6 +357,8 @@ def main():
         plot_bode(results)
     if "settling" in chosen:
         plot_settling()
+    if "boost" in chosen:
+        plot_boost()
     if "power" in chosen:
         plot_power(results)
     if "dnl_inl" in chosen:
