@@ -84,7 +84,7 @@ input-cm: all
 crossing: all
 	mkdir -p $(BUILD)/runs
 	signoff sim -j 2 signoff/crossing.toml ota_gain ota_loop tgate threshold_ladder bias_mirror bootstrap_switch \
-		comparator drivers_timing mdac_settle | tee $(BUILD)/runs/crossing.log
+		comparator drivers_timing mdac_settle mdac_steps | tee $(BUILD)/runs/crossing.log
 
 clean:
 	rm -rf $(BUILD)

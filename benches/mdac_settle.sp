@@ -1,10 +1,7 @@
-MDAC amplify settling and the residue that is kept, with the real sub-ADC
+MDAC amplify settling and output common mode, with the real sub-ADC
 * one simulation thread, so that parallel runs share the cores without contention
 .option num_threads=1
-* The kept residue is a charge of about 0.1 fC on a floating node. At the default reltol of
-* 1e-3 it came out up to 0.1 % apart between equivalent netlists, while 1e-4 and 1e-5 agree
-* within 0.003 %.
-.option reltol=1e-5
+.option reltol=1e-4
 
 .include $ROOT/spice/mdac.spice
 .include $ROOT/spice/switch_drivers.spice
@@ -145,20 +142,4 @@ xlo_in lo 0 0 vdd vdd lo_seq sky130_fd_sc_hd__buf_1
 .meas tran edge_low_pos min par('(v(outp)+v(outn))/2') from={c2+ta-2n} to={c2+ta+10n}
 .meas tran cm_edge_mv param='1000*max(max(edge_high_neg,edge_high_pos)-0.9,0.9-min(edge_low_neg,edge_low_pos))'
 
-* Residue kept on Cs at the end of the resampling phase P4, against 2 Vo - d Vref, where Vo is the
-* held output at the end of P2 and Vref the reference at the macro's pins. The comparators fire
-* at the edge that ends P3, so their kickback is counted.
-.param tp2={2*th+th-2n} tp4={3*th+hold+th-2n}
-.meas tran held_neg find par('v(outp)-v(outn)') at={c1+tp2}
-.meas tran held_pos find par('v(outp)-v(outn)') at={c2+tp2}
-.meas tran held_zero find par('v(outp)-v(outn)') at={c3+tp2}
-.meas tran kept_neg find par('v(outp)-v(outn)') at={c1+tp4}
-.meas tran kept_pos find par('v(outp)-v(outn)') at={c2+tp4}
-.meas tran kept_zero find par('v(outp)-v(outn)') at={c3+tp4}
-.meas tran vref_neg find par('v(vrefp)-v(vrefn)') at={c1+tp4}
-.meas tran vref_pos find par('v(vrefp)-v(vrefn)') at={c2+tp4}
-.meas tran kept_neg_pct param='100*abs(kept_neg-(2*held_neg-vref_neg))/abs(2*held_neg-vref_neg)'
-.meas tran kept_pos_pct param='100*abs(kept_pos-(2*held_pos+vref_pos))/abs(2*held_pos+vref_pos)'
-.meas tran kept_zero_pct param='100*abs(kept_zero-2*held_zero)/abs(2*held_zero)'
-.meas tran kept_error_pct param='max(max(kept_pos_pct,kept_neg_pct),kept_zero_pct)'
 .end

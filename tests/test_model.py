@@ -92,16 +92,19 @@ def test_offsets_within_the_redundancy_keep_the_centres():
     assert np.array_equal(model.convert(model.centre_codes(codes), parameters), codes)
 
 
-def test_settling_leaves_a_share_of_the_step():
-    assert model.settle(0.1, 0.5, np.array(0), model.Parameters(settling={-1: 0.0, 0: -0.001, 1: 0.0})) == pytest.approx(0.4996)
-
-
 def test_amplify_is_the_flip_around_equation():
-    parameters = model.Parameters(cs_over_cf=0.98, gain={-1: 1.0, 0: 1.0, 1: 0.999})
+    parameters = model.Parameters(cs_over_cf=0.98, gain={-1: 1.0, 0: 1.0, 1: 0.999},
+                                  offset={-1: 0.002, 0: 0.0, 1: -0.001})
     residue = np.array([0.3, 0.1, -0.3])
     decision = np.array([1, 0, -1])
-    expected = [0.999 * (0.3 + 0.98 * (0.3 - 0.8)), 0.1 + 0.98 * 0.1, -0.3 + 0.98 * (-0.3 + 0.8)]
-    assert model.amplify(residue, residue, decision, parameters) == pytest.approx(expected)
+    expected = [0.999 * (0.3 + 0.98 * (0.3 - 0.8)) - 0.001, 0.1 + 0.98 * 0.1, -0.3 + 0.98 * (-0.3 + 0.8) + 0.002]
+    assert model.amplify(residue, residue, decision, parameters) == pytest.approx(expected, abs=1e-12)
+
+
+def test_a_common_offset_moves_the_transfer_by_its_weight():
+    # an offset after every step adds up to offset * sum(2^-i) at the input, about one offset
+    shift = transfer_shift(model.Parameters(offset={-1: 3e-3, 0: 3e-3, 1: 3e-3}))
+    assert shift == pytest.approx(3e-3 * sum(2.0 ** -step for step in range(1, 8)) / LSB, rel=0.05)
 
 
 @pytest.mark.parametrize("ratio, sign", [(0.99, -1), (1.01, 1)])
@@ -146,33 +149,119 @@ def test_ripple_through_the_rejection_costs_sndr(psrr, low, high):
     assert low <= clean - rippled <= high
 
 
+# Gain and offset of each decision
+
+SEED_4 = {"gain": {-1: 0.99680, 0: 0.99734, 1: 1.00128}, "offset": {-1: -1.47e-3, 0: -1.22e-3, 1: -0.59e-3}}
+HELD = {1: 0.18, 2: -0.44, 3: -0.08, 4: -0.16, 5: 0.48, 6: 0.16}
+DECISION = {1: 1, 2: -1, 3: 0, 4: -1, 5: 1, 6: 0}
+
+
+def synthetic_steps(gain, offset, ratio=1.0):
+    """Step deck figures of a stage with a known gain and offset for each decision."""
+    values = {f"{name}_ff": 300.0 for name in blocks.SIDES}
+    values["cs_p_ff"] = values["cs_n_ff"] = 300.0 * ratio
+    for step, held in HELD.items():
+        decision = DECISION[step]
+        ideal = (1 + ratio) * held - ratio * decision * model.VREF
+        values.update({f"held_{step}": held, f"decision_{step}": float(decision),
+                       f"kept_{step}": gain[decision] * ideal + offset[decision]})
+    return values
+
+
+def swap_levels(values, first, second):
+    swapped = dict(values)
+    for kind in ("held", "kept"):
+        swapped[f"{kind}_{first}"], swapped[f"{kind}_{second}"] = values[f"{kind}_{second}"], values[f"{kind}_{first}"]
+    return swapped
+
+
+def test_fit_recovers_a_known_gain_and_offset_per_decision():
+    ratio, gain, offset = blocks.stage_parameters(synthetic_steps(**SEED_4, ratio=1.004), capacitors())
+    assert ratio == 1.0
+    for decision in (-1, 0, 1):
+        assert gain[decision] == pytest.approx(SEED_4["gain"][decision], abs=1e-9)
+        assert offset[decision] == pytest.approx(SEED_4["offset"][decision], abs=1e-9)
+
+
+def test_fit_tells_offset_from_gain():
+    # the same errors as a pure offset must come out with unit gain, and with their own signs
+    errors = {"gain": {-1: 1.0, 0: 1.0, 1: 1.0}, "offset": {-1: -1.47e-3, 0: 1.22e-3, 1: -0.59e-3}}
+    _, gain, offset = blocks.stage_parameters(synthetic_steps(**errors), capacitors())
+    assert gain == pytest.approx({-1: 1.0, 0: 1.0, 1: 1.0}, abs=1e-9)
+    assert offset == pytest.approx(errors["offset"], abs=1e-9)
+
+
+def test_fit_takes_its_two_levels_in_either_order():
+    values = synthetic_steps(**SEED_4)
+    _, gain, offset = blocks.stage_parameters(swap_levels(values, 2, 4), capacitors())
+    assert gain[-1] == pytest.approx(SEED_4["gain"][-1], abs=1e-9)
+    assert offset[-1] == pytest.approx(SEED_4["offset"][-1], abs=1e-9)
+
+
+def test_incomplete_settling_is_held_in_the_fit():
+    # a linear stage that ends its amplify phase short by a share of its step is exactly a gain and an
+    # offset of each decision, so the model needs no settling term beside them
+    share = 0.0012
+    ideal = lambda held, decision: 2 * held - decision * model.VREF
+    settled = lambda held, decision: ideal(held, decision) - share * (ideal(held, decision) - held)
+    values = synthetic_steps({-1: 1.0, 0: 1.0, 1: 1.0}, {-1: 0.0, 0: 0.0, 1: 0.0})
+    for step, held in HELD.items():
+        values[f"kept_{step}"] = settled(held, DECISION[step])
+    _, gain, offset = blocks.stage_parameters(values, capacitors())
+    parameters = model.Parameters(gain=gain, offset=offset)
+    for held, decision in ((0.3, 1), (-0.55, -1), (0.05, 0)):
+        residue = model.amplify(np.array(held), np.array(held), np.array(decision), parameters)
+        assert residue == pytest.approx(settled(held, decision), abs=1e-9)
+
+
+def test_a_decision_taken_once_fails():
+    values = synthetic_steps(**SEED_4)
+    values["decision_6"] = 1.0
+    with pytest.raises(MeasurementError, match="decision 0"):
+        blocks.stage_parameters(values, capacitors())
+
+
+def test_two_levels_too_close_fail():
+    values = synthetic_steps(**SEED_4)
+    values["held_6"] = values["held_3"] + 0.01
+    with pytest.raises(MeasurementError, match="apart"):
+        blocks.stage_parameters(values, capacitors())
+
+
+def test_a_decision_outside_the_three_fails():
+    values = synthetic_steps(**SEED_4)
+    values["decision_1"] = 2.0
+    with pytest.raises(MeasurementError):
+        blocks.stage_parameters(values, capacitors())
+
+
 # Block figures
 
-def settle_values():
-    return blocks.figures((CASES / "model_settle_tt.log").read_text(), blocks.SETTLE_NAMES +
-                          [f"{name}_ff" for name in blocks.SIDES], "settle case")
+def steps_values():
+    return blocks.figures((CASES / "model_steps_tt.log").read_text(), blocks.STEP_NAMES +
+                          [f"{name}_ff" for name in blocks.SIDES], "steps case")
 
 
 def capacitors(cs=300.0, cf=300.0):
     return {"cs_p_ff": cs, "cf_p_ff": cf, "cs_n_ff": cs, "cf_n_ff": cf}
 
 
-def test_stage_parameters_from_a_settling_log():
-    ratio, gain, settling = blocks.stage_parameters(settle_values(), capacitors())
+def test_stage_parameters_from_a_step_log():
+    ratio, gain, offset = blocks.stage_parameters(steps_values(), capacitors())
     assert ratio == 1.0
     assert all(0.99 < value < 1.01 for value in gain.values())
-    assert all(abs(value) < 0.01 for value in settling.values())
+    assert all(abs(value) < 2e-3 for value in offset.values())
 
 
 def test_capacitor_deck_sets_the_ratio():
-    ratio, _, _ = blocks.stage_parameters(settle_values(), capacitors(cs=303.0))
+    ratio, _, _ = blocks.stage_parameters(steps_values(), capacitors(cs=303.0))
     assert ratio == pytest.approx(1.01)
 
 
 def test_a_missing_block_figure_fails():
-    text = (CASES / "model_settle_tt.log").read_text().replace("kept_pos", "kept_lost")
-    with pytest.raises(MeasurementError, match="kept_pos"):
-        blocks.figures(text, blocks.SETTLE_NAMES, "settle case")
+    text = (CASES / "model_steps_tt.log").read_text().replace("kept_5", "kept_lost")
+    with pytest.raises(MeasurementError, match="kept_5"):
+        blocks.figures(text, blocks.STEP_NAMES, "steps case")
 
 
 @pytest.mark.parametrize("line", ["hold_noise_uv = nan", "hold_noise_uv = -inf", "hold_noise_uv = 3.1.4"])
@@ -199,6 +288,8 @@ def test_parameters_refuse_nan():
         model.Parameters(ota_noise_v=math.nan)
     with pytest.raises(MeasurementError):
         model.Parameters(gain={-1: 1.0, 0: math.nan, 1: 1.0})
+    with pytest.raises(MeasurementError):
+        model.Parameters(offset={-1: 0.0, 0: 0.0, 1: math.inf})
 
 
 # Model against transistor codes
@@ -230,17 +321,17 @@ def test_agreement_needs_every_code():
 class SavedRunner:
     """Block figures of the model bench's run at tt, extracted OTA, no mismatch."""
 
-    def parameters(self, ripple=True):
-        ratio, gain, settling = blocks.stage_parameters(settle_values(), capacitors(300.125, 300.125))
-        parameters = model.Parameters(cs_over_cf=ratio, gain=gain, settling=settling, offset_hi=0.370e-3,
+    def parameters(self, ripple=True, noise=True):
+        ratio, gain, offset = blocks.stage_parameters(steps_values(), capacitors(300.125, 300.125))
+        parameters = model.Parameters(cs_over_cf=ratio, gain=gain, offset=offset, offset_hi=0.370e-3,
                                       offset_lo=-0.370e-3, cs=300.125e-15, cf=300.125e-15, ota_noise_v=368.4e-6,
                                       thermal_noise=True, psrr_db=61.6)
         return parameters, {}
 
 
 class FailingRunner:
-    def parameters(self, ripple=True):
-        raise MeasurementError("the settle deck failed")
+    def parameters(self, ripple=True, noise=True):
+        raise MeasurementError("the steps deck failed")
 
 
 def test_converter_prints_the_agreement_at_tt(capsys):

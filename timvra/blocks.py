@@ -6,7 +6,7 @@ import re
 from pathlib import Path
 
 from timvra import measure, ngspice
-from timvra.model import Parameters
+from timvra.model import VREF, Parameters
 from timvra.ngspice import ROOT, flatten
 
 CAPACITOR_DECK = """\
@@ -23,8 +23,9 @@ op
 """
 
 SIDES = ("cs_p", "cf_p", "cs_n", "cf_n")
-# the settling deck names its steps by the direction of the output step
-DECISIONS = {"neg": 1, "pos": -1, "zero": 0}
+STEPS = range(1, 7)
+# two residue levels a decision, at least this far apart
+LEVEL_SPREAD = 0.1
 
 
 def mdac_capacitors():
@@ -82,26 +83,47 @@ def ratio(values):
     return 0.5 * (values["cs_p_ff"] / values["cf_p_ff"] + values["cs_n_ff"] / values["cf_n_ff"])
 
 
-def stage_parameters(settle, capacitors):
-    """Gain and settling of each decision from the settling deck, with that deck's own capacitor ratio
-    divided out, so that the capacitor deck alone sets Cs/Cf in the model."""
-    own = ratio(settle)
-    gain, settling = {}, {}
-    for step, decision in DECISIONS.items():
-        held, kept, final, early = (settle[f"{kind}_{step}"] for kind in ("held", "kept", "final", "early"))
-        reference = settle[f"vref_{step}"] if decision else 0.0
-        predicted = (1 + own) * held - own * decision * reference
-        gain[decision] = kept / predicted
-        settling[decision] = (early - final) / (final - held)
+def decision_fit(steps, ratio):
+    """Gain and offset of each decision from the two amplify steps that took it:
+        ideal = (1 + Cs/Cf) held - (Cs/Cf) d Vref
+        gain_d = (kept_b - kept_a) / (ideal_b - ideal_a)
+        offset_d = kept_a - gain_d ideal_a
+    Vref is the model's nominal 0.8 V, so the reference's own drop at the pins goes into offset_d."""
+    taken = {-1: [], 0: [], 1: []}
+    for step in STEPS:
+        decision = steps[f"decision_{step}"]
+        if decision not in taken:
+            raise measure.MeasurementError(f"step {step} took decision {decision}, not -1, 0 or +1")
+        held, kept = steps[f"held_{step}"], steps[f"kept_{step}"]
+        ideal = (1 + ratio) * held - ratio * decision * VREF
+        taken[int(decision)].append((held, ideal, kept))
+
+    gain, offset = {}, {}
+    for decision, levels in taken.items():
+        if len(levels) != 2:
+            raise measure.MeasurementError(f"decision {decision} was taken in {len(levels)} steps, not two")
+        (held_a, ideal_a, kept_a), (held_b, ideal_b, kept_b) = levels
+        if abs(held_b - held_a) < LEVEL_SPREAD:
+            raise measure.MeasurementError(f"decision {decision} held {held_a:.3f} V and {held_b:.3f} V, "
+                                           f"less than {LEVEL_SPREAD} V apart")
+        gain[decision] = (kept_b - kept_a) / (ideal_b - ideal_a)
+        offset[decision] = kept_a - gain[decision] * ideal_a
+    return gain, offset
+
+
+def stage_parameters(steps, capacitors):
+    """Gain and offset of each decision from the step deck, with that deck's own capacitor ratio in
+    the ideal residue, so that the capacitor deck alone sets Cs/Cf in the model."""
+    gain, offset = decision_fit(steps, ratio(steps))
     for decision in gain:
-        if not 0.9 < gain[decision] < 1.1 or abs(settling[decision]) > 0.1:
-            raise measure.MeasurementError(f"step d = {decision}: gain {gain[decision]:.4g} and settling "
-                                           f"{settling[decision]:.3g} are outside any working stage")
-    return ratio(capacitors), gain, settling
+        if not 0.9 < gain[decision] < 1.1 or abs(offset[decision]) > 0.02:
+            raise measure.MeasurementError(f"step d = {decision}: gain {gain[decision]:.4g} and offset "
+                                           f"{offset[decision] * 1e3:.3g} mV are outside any working stage")
+    return ratio(capacitors), gain, offset
 
 
-SETTLE_NAMES = [f"{kind}_{step}" for step in DECISIONS for kind in ("held", "kept", "early", "final")] + [
-    "vref_neg", "vref_pos", "error_pct", "kept_error_pct"]
+STEP_NAMES = [f"{kind}_{step}" for step in STEPS for kind in ("held", "kept", "decision")] + [
+    "kept_gain_error_pct", "kept_offset_mv"]
 
 
 class Runner:
@@ -131,11 +153,11 @@ class Runner:
                           ["offset_mv", "offset_lo_mv", "threshold_error_v"])
         return values["offset_mv"] * 1e-3, values["offset_lo_mv"] * 1e-3
 
-    def settle(self):
+    def steps(self):
         # the echoes run before the batch analysis, so the deck's own capacitors cost no extra run
-        body = bench_body("mdac_settle.sp") + "\n.control\n" + capacitance_echoes("xmdac.") + "\n.endc"
-        return self.run("settle", "MDAC residue kept and settling for the model", body,
-                        SETTLE_NAMES + [f"{name}_ff" for name in SIDES])
+        body = bench_body("mdac_steps.sp") + "\n.control\n" + capacitance_echoes("xmdac.") + "\n.endc"
+        return self.run("steps", "MDAC residue kept after each amplify step for the model", body,
+                        STEP_NAMES + [f"{name}_ff" for name in SIDES])
 
     def psrr(self):
         values = self.run("psrr", "MDAC supply rejection in hold for the model", bench_body("mdac_psrr.sp"),
@@ -153,21 +175,22 @@ class Runner:
             raise measure.MeasurementError("the noise deck's operating point is not the hold state")
         return values["hold_noise_uv"] * 1e-6
 
-    def parameters(self, ripple=True):
+    def parameters(self, ripple=True, noise=True):
         """Every block figure the model takes, from this corner and sample. Returns the parameters and the
-        figures as measured."""
+        figures as measured. Without noise the model is static, as a transient run is."""
         capacitors = self.capacitors()
         offset_hi, offset_lo = self.comparator()
-        settle = self.settle()
-        cs_over_cf, gain, settling = stage_parameters(settle, capacitors)
-        ota_noise = self.noise()
+        steps = self.steps()
+        cs_over_cf, gain, offset = stage_parameters(steps, capacitors)
+        ota_noise = self.noise() if noise else 0.0
         psrr = self.psrr() if ripple else math.inf
         mean = {side: 0.5 * (capacitors[f"{side}_p_ff"] + capacitors[f"{side}_n_ff"]) * 1e-15 for side in ("cs", "cf")}
-        parameters = Parameters(cs_over_cf=cs_over_cf, gain=gain, settling=settling, offset_hi=offset_hi,
+        parameters = Parameters(cs_over_cf=cs_over_cf, gain=gain, offset=offset, offset_hi=offset_hi,
                                 offset_lo=offset_lo, cs=mean["cs"], cf=mean["cf"], temp_c=self.temp_c,
-                                ota_noise_v=ota_noise, thermal_noise=True, psrr_db=psrr)
-        measured = {"settling_error_pct": settle["error_pct"], "kept_error_pct": settle["kept_error_pct"],
-                    "hold_noise_uv": ota_noise * 1e6}
+                                ota_noise_v=ota_noise, thermal_noise=noise, psrr_db=psrr)
+        measured = {"kept_gain_error_pct": steps["kept_gain_error_pct"], "kept_offset_mv": steps["kept_offset_mv"]}
+        if noise:
+            measured["hold_noise_uv"] = ota_noise * 1e6
         if ripple:
             measured["psrr_db"] = psrr
         return parameters, measured

@@ -131,6 +131,7 @@ def deck(mode, vdd, header, netlist, top):
         "run",
         "wrdata converter.txt i(vsupply) v(valid) v(clk) v(xdut.q_samp) v(xdut.outp) v(xdut.outn) v(xdut.hi) v(xdut.lo) v(vinp) v(vinn)"
         + "".join(f" v(code{bit})" for bit in range(8)),
+        blocks.capacitance_echoes("xdut.xmdac."),
         ".endc",
         ".end",
     ]
@@ -168,9 +169,11 @@ def main(arguments):
     top = folder / "timvra_flat.spice"
     top.write_text(link_cosim(flatten(ROOT / "spice" / "timvra.spice"), folder))
     (folder / "converter.sp").write_text(deck(mode, vdd, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], top))
-    if ngspice.run(folder, "converter.sp", "converter.log") is None:
+    text = ngspice.run(folder, "converter.sp", "converter.log")
+    if text is None:
         return 1
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    capacitors = blocks.figures(text, [f"{name}_ff" for name in blocks.SIDES], "the converter deck")
     result = figures(measure.read_wrdata(folder / "converter.txt"), mode, vdd)
     conversions = plan(mode)
     volts = input_volts([code for _, code in conversions])
@@ -180,6 +183,7 @@ def main(arguments):
         print(f"vin{index}_mv = {vin * 1e3:.3f}")
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
+    print(f"cs_over_cf = {blocks.ratio(capacitors):.6g}")
     print(f"ngspice_cpu_s = {cpu:.0f}")
     if mode != "fast":
         return 0
@@ -190,13 +194,14 @@ def main(arguments):
 def report_model_agreement(volts, codes, runner, cpu_before):
     """The model's own block runs at this corner, then its codes for the same inputs against the transistors'."""
     try:
-        parameters, _ = runner.parameters(ripple=False)
+        parameters, _ = runner.parameters(ripple=False, noise=False)
         model_codes, error = model_agreement(volts, codes, parameters)
     except measure.MeasurementError as failure:
         print(f"model agreement failed: {failure}", file=sys.stderr)
         return 1
     for index, code in enumerate(model_codes):
         print(f"model_code{index} = {code}")
+    print(f"model_cs_over_cf = {parameters.cs_over_cf:.6g}")
     print(f"model_error_lsb = {error:.6g}")
     print(f"model_block_cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - cpu_before:.0f}")
     return 0

@@ -20,10 +20,10 @@ class Parameters:
 
     # Cs over Cf, the mean of the two sides
     cs_over_cf: float = 1.0
-    # kept residue over the capacitor ratio's own prediction, and the share of the step still
-    # missing at the end of the amplify phase (signed), each by decision
+    # Gain and offset of each decision, from the residue kept after a 125 ns amplify phase. That
+    # residue already holds the phase's incomplete settling, so the model adds no settling of its own.
     gain: dict = field(default_factory=lambda: {-1: 1.0, 0: 1.0, 1: 1.0})
-    settling: dict = field(default_factory=lambda: {-1: 0.0, 0: 0.0, 1: 0.0})
+    offset: dict = field(default_factory=lambda: {-1: 0.0, 0: 0.0, 1: 0.0})
     # comparator offsets in volts, added to +Vref/4 and -Vref/4
     offset_hi: float = 0.0
     offset_lo: float = 0.0
@@ -38,11 +38,11 @@ class Parameters:
 
     def __post_init__(self):
         values = [self.cs_over_cf, self.offset_hi, self.offset_lo, self.cs, self.cf, self.temp_c,
-                  self.ota_noise_v, *self.gain.values(), *self.settling.values()]
+                  self.ota_noise_v, *self.gain.values(), *self.offset.values()]
         if any(not math.isfinite(value) for value in values) or math.isnan(self.psrr_db):
             raise MeasurementError("a model parameter is not a finite number")
-        if sorted(self.gain) != [-1, 0, 1] or sorted(self.settling) != [-1, 0, 1]:
-            raise MeasurementError("gain and settling need one value for each decision -1, 0 and +1")
+        if sorted(self.gain) != [-1, 0, 1] or sorted(self.offset) != [-1, 0, 1]:
+            raise MeasurementError("gain and offset need one value for each decision -1, 0 and +1")
         if self.cs <= 0 or self.cf <= 0 or self.ota_noise_v < 0 or self.cs_over_cf <= 0:
             raise MeasurementError("capacitances, ratio and noise must be positive")
 
@@ -77,17 +77,17 @@ def resample(residue, parameters, rng, ripple):
     return held + rng.normal(0.0, math.sqrt(variance), np.shape(residue))
 
 
+def by_decision(values, decision):
+    return np.choose(decision + 1, [values[-1], values[0], values[1]])
+
+
 def amplify(residue, on_cs, decision, parameters):
-    """Odd phase: Vo' = Vo + (Cs/Cf)(Vcs - d Vref), scaled by the measured gain of that decision."""
+    """Odd phase: Vo' = g_d (Vo + (Cs/Cf)(Vcs - d Vref)) + offset_d, where Vcs is Vo as Cs took it.
+    With Vcs = Vo this is g_d ((1 + Cs/Cf) Vo - (Cs/Cf) d Vref) + offset_d."""
     ratio = parameters.cs_over_cf
-    gain = np.choose(decision + 1, [parameters.gain[-1], parameters.gain[0], parameters.gain[1]])
-    return gain * (residue + ratio * (on_cs - decision * VREF))
-
-
-def settle(start, final, decision, parameters):
-    """The amplify phase ends short of its final value by a share of the step."""
-    share = np.choose(decision + 1, [parameters.settling[-1], parameters.settling[0], parameters.settling[1]])
-    return final + share * (final - start)
+    gain = by_decision(parameters.gain, decision)
+    offset = by_decision(parameters.offset, decision)
+    return gain * (residue + ratio * (on_cs - decision * VREF)) + offset
 
 
 def code(decisions):
@@ -108,8 +108,7 @@ def convert(vin, parameters, rng=None, ripple=None):
     for step in range(STEPS):
         decision = decide(residue, parameters)
         on_cs = resample(residue, parameters, rng, 0.0 if ripple is None else ripple(instants[step]))
-        final = amplify(residue, on_cs, decision, parameters)
-        residue = settle(residue, final, decision, parameters)
+        residue = amplify(residue, on_cs, decision, parameters)
         decisions.append(decision)
 
     decisions.append(decide(residue, parameters))

@@ -92,7 +92,7 @@ def main():
     for decision in (-1, 0, 1):
         label = {-1: "minus", 0: "zero", 1: "plus"}[decision]
         print(f"gain_d_{label} = {parameters.gain[decision]:.6g}")
-        print(f"settling_d_{label} = {parameters.settling[decision]:.4g}")
+        print(f"offset_d_{label}_mv = {parameters.offset[decision] * 1e3:.4g}")
     print(f"offset_hi_mv = {parameters.offset_hi * 1e3:.4g}")
     print(f"offset_lo_mv = {parameters.offset_lo * 1e3:.4g}")
     for name, value in measured.items():

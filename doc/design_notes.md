@@ -275,10 +275,32 @@ DC and only moves the offset, which the SNDR does not see. The model bench runs 
 The source now carries ac 1. Only the output noise is used, so its value does not matter.
 
 **Capacitor deck without an analysis.** A deck that only echoes instance values ends with "no simulations run",
-which the runner counts as a failure. The control block now runs op first. In the settling deck the
+which the runner counts as a failure. The control block now runs op first. In the step deck the
 capacitances are echoed from a control block without run, so that the batch analysis is not run twice.
 
 **Planted fault patch lost its place.** The one_sided_boost patch was written against the label grid of the first
 OTA schematic, so after the schematic was redrawn with wires it no longer applied, and the fault check of
 `signoff run signoff/timvra.toml` (commit 6e533fa) failed with a rejected hunk. The patch now leaves out Msubb's
 gate wire and labels the pin mirb, and a test checks that every planted patch applies to the tree.
+
+**Offsets taken as gains (R19).** The model took one gain per decision from one residue level of the settling
+deck, so a constant error of the kept residue came out as a gain. In the clean-clone CI timing run on commit
+41d05f6 (extracted OTA) the model bench read gains of 0.9913 to 1.0064 at mismatch samples 3 and 4 against
+0.9987 to 0.9993 at nominal tt, and sndr_mismatch fell to 46.24 dB. The step deck (mdac_steps) now runs one
+conversion in converter timing with six forced decisions, so that each decision amplifies two residue levels
+about 0.25 V apart, and the model takes a gain and an offset for each decision from them. Linear incomplete
+settling at the end of a 125 ns amplify phase is an error in proportion to the step, so for a given decision it
+is a gain and an offset too, and the fit holds it. The model therefore has no separate settling term. The
+ideal residue of the fit uses the nominal 0.8 V reference, so the reference's drop at the pins goes into the
+offset of d = +1 and d = -1.
+
+**Block decks draw their own mismatch.** ngspice draws a kit device's mismatch when it expands the instance, in
+the order of the flattened netlist, so the same seed gives a device other values in another deck. In the same
+CI run at mismatch sample 1 the capacitor deck read Cs of the n side as 300.067 fF, and the settling deck,
+which places the reference decoupling and the bias mirror ahead of the MDAC, read the same instance as
+300.382 fF. The converter has yet another order. The model's parameters at a mismatch sample are therefore
+those of another draw of the same statistics, not of the converter's devices. At sample 3 the transistors read
+7, 67, 127, 187 and 247 (one code of offset) and the model 9, 68, 128, 188 and 248, 2 LSB apart at the first
+point. Agreement at the samples is printed (model_agreement_samples, a stretch row) with the converter's own
+Cs/Cf beside the model's, and the model is held to the transistor codes at the nominal corners only.
+
