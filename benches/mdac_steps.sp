@@ -96,7 +96,8 @@ xhi_in hi 0 0 vdd vdd hi_seq sky130_fd_sc_hd__buf_1
 xlo_in lo 0 0 vdd vdd lo_seq sky130_fd_sc_hd__buf_1
 
 .save v(outp) v(outn)
-.tran 0.5n {c0+15*th}
+* The print step, which is also the largest time step, follows the phase, as the bias does
+.tran {th/250} {c0+15*th}
 
 * Residue on Cs at the end of each even phase, 2 ns before the rising edge that ends it:
 * held_k at the end of P(2k), before amplify step k, and kept_k at the end of P(2k+2), after

@@ -87,6 +87,9 @@ def deck(mode, vdd, header, netlist, top):
     conversions = plan(mode)
     clock, speed, vin, _, stop = stimulus(conversions)
     release = RELEASE_PERIODS * conversions[0][0][0]
+    # The print step is also ngspice's largest time step. It scales with the shortest clock period, so a slow
+    # run takes as many steps a phase as a fast one, on a circuit biased four times lower.
+    step = 0.5e-9 * min(period for (period, _), _ in conversions) / FAST[0]
     lines = [
         f"* Timvra whole converter, {mode} mode",
         "* one simulation thread, so that parallel runs share the cores without contention",
@@ -124,7 +127,7 @@ def deck(mode, vdd, header, netlist, top):
         "xdut vdd 0 vdd 0 vinp vinn vrefp vrefn vcm ibias clk speed rst_n",
         "+ code0 code1 code2 code3 code4 code5 code6 code7 valid timvra",
         "",
-        f".tran 0.5n {stop:.6g}",
+        f".tran {step:.6g} {stop:.6g}",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",

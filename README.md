@@ -218,21 +218,46 @@ CI (`.ci/run`) installs what it needs, builds the netlists, the layout and the s
 
 ## Run times
 
-A whole `.ci/run` on a clean clone of commit 8fbc873 with an empty HOME took 3163 s (52 min 43 s) of wall time on
-this machine, with one thread in every ngspice run and signoff running up to eight simulations at once. A second
-clean clone of commit 33fb8ee, which changed only documents and the reasons in the pending list, took 3478 s and
-gave the same figures. CI prints
-its own wall time on its last line. That is well over the 30 minutes aimed at, for four reasons. The converter
-rows simulate the extracted OTA, which made the converter runs about 1.5 times slower. Each fast converter run also
-runs the model's block simulations for model_agreement, and the model bench runs at four corners and four samples.
-The MDAC bench, which those block simulations reuse, runs at reltol 1e-5, because its kept-residue figure is a
-charge of about 0.1 fC and moved by up to 0.1% at the default tolerance (design notes), and that doubled its time.
-And signoff starts the runs in the order of the locked rows, so the slow converter run, the longest one, starts
-several minutes in. Inside that CI run the converter's own ngspice run took 368 to 394 s of CPU in fast mode
-(11.1 us), 931 s in slow mode at tt (44.5 us) and 340 to 371 s for the speed-change runs, and the model's block
-simulations 250 to 281 s in each fast converter run (123 to 151 s before the tolerance change). The earlier
-clean-clone runs took 2226 s on commit 14645b1, and 2003 s and 1569 s on commits b2c20ee and fa254ce, before the
-model and the flow.
+CI prints its wall time and its CPU time (user and system time of every process that it waited for, from bash's
+`times`) on its last two lines. A whole `.ci/run` on a clean clone of commit 41d05f6 with an empty HOME, alone on
+this machine, took 5553 s of wall time and 33882 s of CPU (561 min 19 s user, 3 min 22 s system). CPU time
+differs by more than two times between machines, so the split below and every saving are ratios on this
+machine. Each figure is the run's own time with eight runs at once on eight cores (ngspice's elapsed time, or
+the CPU time that the converter and model benches print), and they add up to the total within 1%.
+
+| Part of the landed CI (41d05f6) | Runs | CPU (s) |
+|---|---|---|
+| converter, fast mode, with the model's block runs for model_agreement | 4 corners + 4 samples | 8785 (block runs 3578, of which the settling deck about 420 a run) |
+| model | 4 corners + 4 samples | 5207 (the settling deck about 420 a run) |
+| mdac_settle, fast and slow mode | 4 corners x 2 modes | 4523 (slow mode 2825) |
+| crossing configuration | 7 corners | 4004 (mdac_settle 1926) |
+| planted faults (the model at 4 corners for short_sampling_capacitor, tail_boost for one_sided_boost) | | 2863 |
+| mdac_psrr | 4 corners x 6 samples | 2029 |
+| startup | 4 corners | 1761 |
+| converter_slow | tt | 1530 |
+| converter_speed | tt, ss_cold | 1350 |
+| bootstrap_switch, comparator, tail_boost, ota_gain, ota_loop, flow, logic | | 1617 |
+| builds, tests and the OTA's own configuration | | 214 |
+
+Two thirds of the model's and the fast converter's block time was one deck, the 600 ns settling bench at reltol
+1e-5, run 20 times (8 converter runs, 8 model runs and 4 fault runs). The model now takes its stage from the
+step deck, and the MDAC decks were retimed. Single runs at tt with `signoff sim` (extracted OTA, two ngspice runs
+at once on this machine, which other work shared) gave these CPU times:
+
+| Deck, tt | Before (s) | After (s) |
+|---|---|---|
+| model's stage deck, fast mode | settling deck at reltol 1e-5: 420 to 457 in the CI run | mdac_steps at reltol 1e-4: 150 and 166 (225 at reltol 1e-5) |
+| mdac_kept_slow's deck | mdac_settle, slow mode: 749 in the CI run | mdac_steps, slow mode, 2 ns largest step: 165 (412 with 0.5 ns) |
+| mdac_settle, fast mode | 457 in the CI run (reltol 1e-5) | 302 (reltol 1e-4) |
+| converter_slow | 1513 in the CI run (0.5 ns largest step) | SLOW_AFTER |
+| model bench | 629 in the CI run | MODEL_AFTER |
+
+The fast converter runs also leave out the noise deck, which model_agreement does not use. The crossing
+configuration now simulates the extracted OTA, and its mdac_settle at tt took CROSS_SCHEMATIC s on the schematic
+and 302 s on the extracted OTA (both at reltol 1e-4), and it runs mdac_steps at its seven corners for mdac_kept.
+Scaled by these ratios, CI comes to about ESTIMATE s of CPU, about PERCENT% of the landed CI's. This is an estimate
+from single runs, and the whole CI has not been run on this branch. The rest is the converter's own transistor
+runs (about 8000 s), mdac_psrr and startup, which this branch does not change.
 
 ## Runs outside CI
 
