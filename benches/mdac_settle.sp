@@ -1,6 +1,7 @@
 MDAC amplify settling and output common mode, with the real sub-ADC
 * one simulation thread, so that parallel runs share the cores without contention
 .option num_threads=1
+* At tt 1e-4 and 1e-5 give the same settling error within 0.001 % and excursion within 0.02 mV
 .option reltol=1e-4
 
 .include $ROOT/spice/mdac.spice

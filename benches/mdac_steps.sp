@@ -1,6 +1,8 @@
 MDAC residue kept after each amplify step of one conversion in converter timing, with the real sub-ADC
 * one simulation thread, so that parallel runs share the cores without contention
 .option num_threads=1
+* The kept residue is a charge on a floating node, which the default reltol moves by up to 0.1 %.
+* At tt 1e-4 and 1e-5 give the same gains within 0.0005 % and offsets within 0.001 mV.
 .option reltol=1e-4
 
 .include $ROOT/spice/mdac.spice

@@ -100,7 +100,26 @@ The project's own rows, from the same run, cover the repairs of the first landin
 | comparator_threshold | 0.080 V | at most 0.1 V | 0.020 V | ss_cold | schematic | |
 | comparator_offset | 8.54 mV sigma | at most 10 mV | 1.46 mV | tt, 8 samples | schematic | |
 
-Every row that is not met is listed in `signoff/pending` with its best figure. The planted faults are caught:
+The mdac_kept figures above are those of the settling deck, gain and offset together at one residue level.
+Both rows now judge the gain of each decision fitted from two residue levels of the step deck (mdac_steps, one
+conversion in converter timing), with each decision's offset printed beside it. The new deck has been run at tt
+only (`signoff sim`, extracted OTA):
+
+| Row | Gain error | Offsets (d = +1, -1, 0) | Limit |
+|---|---|---|---|
+| mdac_kept | 0.067 % | +0.37, -0.36, -0.02 mV | at most 0.2 % |
+| mdac_kept_slow | 0.071 % | +0.42, -0.40, -0.02 mV | at most 0.2 % |
+
+The model takes the same fit, so a constant error of the kept residue stays an offset in the model (design
+notes, Behavioural model). The model's block decks draw their own mismatch at a sample's seed, not the
+converter's, so model_agreement is held at the nominal corners, and model_agreement_samples prints the same
+comparison at the four samples with both sides' Cs/Cf beside it. In the clean-clone CI run on 41d05f6 sample 3
+read 7, 67, 127, 187 and 247 on the transistors and 9, 68, 128, 188 and 248 in the model, before the offset
+term.
+
+Every row that is not met is listed in `signoff/pending` with its best figure. switch_stress and its crossing
+row bootstrap_stress carry `out_of_reach` with the records of nine variants of the switch in `signoff/attempts/`,
+so they stay printed and pending as unmet rows that may stand at a release. The planted faults are caught:
 one_sided_boost by tail_boost, short_sampling_capacitor (both Cs 8% small) by sndr, negative_weight_shift by the
 sequencer's testbench, and crossed_input_pair by the OTA's LVS. The datasheet is `doc/datasheet.md`.
 
@@ -162,7 +181,9 @@ passives, ff at 1.98 V and -20 C with high passives).
 | mdac_cm_excursion | 23.4 mV | at most 50 mV | 26.6 mV | ss_cold_rc_low |
 | mdac_kept | 0.185 % | at most 0.2 % | 0.015 % | ff_hot_low |
 
-The crossing configuration simulates every block as a schematic.
+The table above simulated every block as a schematic. The crossing configuration now gives the OTA its layout
+key, so every crossing row simulates the extracted OTA, and mdac_kept there judges the step deck's gain. It has not
+been run whole on the extracted OTA.
 
 ## Start-up and speed changes
 
@@ -239,8 +260,8 @@ the CPU time that the converter and model benches print), and they add up to the
 | bootstrap_switch, comparator, tail_boost, ota_gain, ota_loop, flow, logic | | 1617 |
 | builds, tests and the OTA's own configuration | | 214 |
 
-Two thirds of the model's and the fast converter's block time was one deck, the 600 ns settling bench at reltol
-1e-5, run 20 times (8 converter runs, 8 model runs and 4 fault runs). The model now takes its stage from the
+The settling deck at reltol 1e-5 took about 420 s of each fast converter run's 450 s of block runs and of each
+model run's 650 s, and it ran 20 times (8 converter runs, 8 model runs and 4 fault runs). The model now takes its stage from the
 step deck, and the MDAC decks were retimed. Single runs at tt with `signoff sim` (extracted OTA, two ngspice runs
 at once on this machine, which other work shared) gave these CPU times:
 
@@ -249,8 +270,8 @@ at once on this machine, which other work shared) gave these CPU times:
 | model's stage deck, fast mode | settling deck at reltol 1e-5: 420 to 457 in the CI run | mdac_steps at reltol 1e-4: 150 and 166 (225 at reltol 1e-5) |
 | mdac_kept_slow's deck | mdac_settle, slow mode: 749 in the CI run | mdac_steps, slow mode, 2 ns largest step: 165 (412 with 0.5 ns) |
 | mdac_settle, fast mode | 457 in the CI run (reltol 1e-5) | 302 (reltol 1e-4) |
-| converter_slow | 1513 in the CI run (0.5 ns largest step) | SLOW_AFTER |
-| model bench | 629 in the CI run | MODEL_AFTER |
+| converter_slow | 1513 in the CI run (0.5 ns largest step) | 677 (2 ns largest step, a 250th of the phase as in fast mode), with the same five codes and 0.171302 mW against 0.171301 mW |
+| model bench | 629 in the CI run | 238 (of which the step deck 137), SNDR 49.32 dB against 49.26 dB |
 
 The fast converter runs also leave out the noise deck, which model_agreement does not use. The crossing
 configuration now simulates the extracted OTA, and its mdac_settle at tt took CROSS_SCHEMATIC s on the schematic
