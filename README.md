@@ -244,7 +244,8 @@ CI prints its wall time and its CPU time (user and system time of every process 
 this machine, took 5553 s of wall time and 33882 s of CPU (561 min 19 s user, 3 min 22 s system). CPU time
 differs by more than two times between machines, so the split below and every saving are ratios on this
 machine. Each figure is the run's own time with eight runs at once on eight cores (ngspice's elapsed time, or
-the CPU time that the converter and model benches print), and they add up to the total within 1%.
+the CPU time that the converter and model benches print). Builds, tests and the OTA's own configuration are the
+remainder.
 
 | Part of the landed CI (41d05f6) | Runs | CPU (s) |
 |---|---|---|
@@ -274,11 +275,27 @@ at once on this machine, which other work shared) gave these CPU times:
 | model bench | 629 in the CI run | 238 (of which the step deck 137), SNDR 49.32 dB against 49.26 dB |
 
 The fast converter runs also leave out the noise deck, which model_agreement does not use. The crossing
-configuration now simulates the extracted OTA, and its mdac_settle at tt took CROSS_SCHEMATIC s on the schematic
-and 302 s on the extracted OTA (both at reltol 1e-4), and it runs mdac_steps at its seven corners for mdac_kept.
-Scaled by these ratios, CI comes to about ESTIMATE s of CPU, about PERCENT% of the landed CI's. This is an estimate
-from single runs, and the whole CI has not been run on this branch. The rest is the converter's own transistor
-runs (about 8000 s), mdac_psrr and startup, which this branch does not change.
+configuration now simulates the extracted OTA. Its mdac_settle at tt took 298 s in the CI run (schematic, reltol
+1e-5), 182 s on the schematic at reltol 1e-4 and 302 s on the extracted OTA at reltol 1e-4, so the extraction
+costs 1.66 times on that deck and the tolerance wins it back. The crossing configuration also runs mdac_steps at
+its seven corners for mdac_kept. Scaled by these ratios, the parts of CI come to:
+
+| Part | Landed CI (s) | Estimate (s) |
+|---|---|---|
+| converter, fast mode, 8 runs | 8785 | 6660 |
+| model, 8 runs | 5207 | 1970 |
+| mdac_settle, now fast mode only | 4523 | 1120 |
+| mdac_steps, fast and slow mode | | 1260 |
+| crossing configuration, extracted OTA | 4004 | 5350 |
+| planted faults | 2863 | 1290 |
+| converter_slow | 1530 | 690 |
+| mdac_psrr, startup, converter_speed, other benches, builds | 6971 | 6971 |
+| total | 33882 | 25310 (75%) |
+
+This is an estimate from single runs at tt, and the whole CI has not been run on this branch. At 25310 s CI needs
+at least 53 minutes on eight cores and 211 minutes on two, so it stays over both aims. What is left is mostly the
+converter's own transistor runs (about 6500 s fast and 1350 s for the speed changes), mdac_psrr (2029 s),
+startup (1761 s) and the crossing's two MDAC decks.
 
 ## Runs outside CI
 

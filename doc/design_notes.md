@@ -304,8 +304,11 @@ those of another draw of the same statistics, not of the converter's devices. At
 point. Agreement at the samples is printed (model_agreement_samples, a stretch row) with the converter's own
 Cs/Cf beside the model's, and the model is held to the transistor codes at the nominal corners only.
 
-**Step deck tolerance and time step.** At tt (extracted OTA, `signoff sim signoff/timvra.toml mdac_steps`) the
-step deck read a worst gain error of 0.0667% at reltol 1e-4 and 0.0665% at 1e-5, with offsets of +0.371, -0.362
-and -0.017 mV at both, so it runs at 1e-4. In slow mode the 0.5 ns print step bounded every time step, and 2 ns
-(a 250th of the phase, as in fast mode) read 0.0715% and offsets of +0.417 and -0.404 mV, against 0.0720%,
-+0.415 and -0.407 mV at 0.5 ns, in 165 s of CPU instead of 412 s.
+**Step deck tolerance and time step.** At tt (extracted OTA, `signoff sim signoff/timvra.toml mdac_steps`) the step
+deck read a worst gain error of 0.0667% at reltol 1e-4 and 0.0665% at 1e-5, with offsets of +0.371, -0.362 and
+-0.017 mV at both, so it runs at 1e-4. In slow mode the 0.5 ns print step bounded every time step, and 2 ns (a
+250th of the phase, as in fast mode) read 0.0715% and offsets of +0.417 and -0.404 mV, against 0.0720%, +0.415 and
+-0.407 mV at 0.5 ns, in 165 s of CPU instead of 412 s. mdac_settle also runs at 1e-4 now. On the extracted OTA at
+tt it read a settling error of 0.0774% and a common-mode excursion of 21.76 mV, against 0.0775% and 21.77 mV at
+1e-5 in the CI run on 41d05f6. On the schematic, where the error is twenty times smaller, it read 0.0071% against
+0.0040%.
