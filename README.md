@@ -271,6 +271,7 @@ at once on this machine, which other work shared) gave these CPU times:
 | model's stage deck, fast mode | settling deck at reltol 1e-5: 420 to 457 in the CI run | mdac_steps at reltol 1e-4: 150 and 166 (225 at reltol 1e-5) |
 | mdac_kept_slow's deck | mdac_settle, slow mode: 749 in the CI run | mdac_steps, slow mode, 2 ns largest step: 165 (412 with 0.5 ns) |
 | mdac_settle, fast mode | 457 in the CI run (reltol 1e-5) | 302 (reltol 1e-4) |
+| model's block runs in the fast converter run (model_agreement 0 LSB) | 448 in the CI run | 211 (the converter itself 677 against 649) |
 | converter_slow | 1513 in the CI run (0.5 ns largest step) | 677 (2 ns largest step, a 250th of the phase as in fast mode), with the same five codes and 0.171302 mW against 0.171301 mW |
 | model bench | 629 in the CI run | 238 (of which the step deck 137), SNDR 49.32 dB against 49.26 dB |
 
@@ -282,7 +283,7 @@ its seven corners for mdac_kept. Scaled by these ratios, the parts of CI come to
 
 | Part | Landed CI (s) | Estimate (s) |
 |---|---|---|
-| converter, fast mode, 8 runs | 8785 | 6660 |
+| converter, fast mode, 8 runs | 8785 | 6890 |
 | model, 8 runs | 5207 | 1970 |
 | mdac_settle, now fast mode only | 4523 | 1120 |
 | mdac_steps, fast and slow mode | | 1260 |
@@ -290,10 +291,10 @@ its seven corners for mdac_kept. Scaled by these ratios, the parts of CI come to
 | planted faults | 2863 | 1290 |
 | converter_slow | 1530 | 690 |
 | mdac_psrr, startup, converter_speed, other benches, builds | 6971 | 6971 |
-| total | 33882 | 25310 (75%) |
+| total | 33882 | 25540 (75%) |
 
-This is an estimate from single runs at tt, and the whole CI has not been run on this branch. At 25310 s CI needs
-at least 53 minutes on eight cores and 211 minutes on two, so it stays over both aims. What is left is mostly the
+This is an estimate from single runs at tt, and the whole CI has not been run on this branch. At 25540 s CI needs
+at least 53 minutes on eight cores and 213 minutes on two, so it stays over both aims. What is left is mostly the
 converter's own transistor runs (about 6500 s fast and 1350 s for the speed changes), mdac_psrr (2029 s),
 startup (1761 s) and the crossing's two MDAC decks.
 
