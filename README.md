@@ -296,7 +296,9 @@ its seven corners for mdac_kept. Scaled by these ratios, the parts of CI come to
 This is an estimate from single runs at tt, and the whole CI has not been run on this branch. At 25540 s CI needs
 at least 53 minutes on eight cores and 213 minutes on two, so it stays over both aims. What is left is mostly the
 converter's own transistor runs (about 6500 s fast and 1350 s for the speed changes), mdac_psrr (2029 s),
-startup (1761 s) and the crossing's two MDAC decks.
+startup (1761 s) and the crossing's two MDAC decks. A fast converter run at tt with a 1 ns largest step took
+560 s against 677 s, with the same five codes and 0.582621 mW against 0.582619 mW. It has not been run at the
+other corners or samples, so fast mode keeps 0.5 ns.
 
 ## Runs outside CI
 
