@@ -176,7 +176,11 @@ def main(arguments):
     if text is None:
         return 1
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    capacitors = blocks.figures(text, [f"{name}_ff" for name in blocks.SIDES], "the converter deck")
+    try:
+        capacitors = blocks.figures(text, [f"{name}_ff" for name in blocks.SIDES], "the converter deck")
+    except measure.MeasurementError as failure:
+        print(f"converter bench failed: {failure}", file=sys.stderr)
+        return 1
     result = figures(measure.read_wrdata(folder / "converter.txt"), mode, vdd)
     conversions = plan(mode)
     volts = input_volts([code for _, code in conversions])
