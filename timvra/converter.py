@@ -89,6 +89,9 @@ def deck(mode, vdd, header, netlist, top, conversions=None, initial=()):
     conversions = conversions or plan(mode)
     clock, speed, vin, _, stop = stimulus(conversions)
     release = RELEASE_PERIODS * conversions[0][0][0]
+    # The print step is also ngspice's largest time step. It scales with the shortest clock period, so a slow
+    # run takes as many steps a phase as a fast one, on a circuit biased four times lower.
+    step = 0.5e-9 * min(period for (period, _), _ in conversions) / FAST[0]
     lines = [
         f"* Timvra whole converter, {mode} mode",
         "* one simulation thread, so that parallel runs share the cores without contention",
@@ -127,13 +130,14 @@ def deck(mode, vdd, header, netlist, top, conversions=None, initial=()):
         "+ code0 code1 code2 code3 code4 code5 code6 code7 valid timvra",
         "",
         *initial,
-        f".tran 0.5n {stop:.6g}",
+        f".tran {step:.6g} {stop:.6g}",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
         "run",
         "wrdata converter.txt i(vsupply) v(valid) v(clk) v(xdut.q_samp) v(xdut.outp) v(xdut.outn) v(xdut.hi) v(xdut.lo) v(vinp) v(vinn)"
         + "".join(f" v(code{bit})" for bit in range(8)),
+        blocks.capacitance_echoes("xdut.xmdac."),
         ".endc",
         ".end",
     ]
@@ -171,9 +175,15 @@ def main(arguments):
     top = folder / "timvra_flat.spice"
     top.write_text(link_cosim(flatten(ROOT / "spice" / "timvra.spice"), folder))
     (folder / "converter.sp").write_text(deck(mode, vdd, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], top))
-    if ngspice.run(folder, "converter.sp", "converter.log") is None:
+    text = ngspice.run(folder, "converter.sp", "converter.log")
+    if text is None:
         return 1
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    try:
+        capacitors = blocks.figures(text, [f"{name}_ff" for name in blocks.SIDES], "the converter deck")
+    except measure.MeasurementError as failure:
+        print(f"converter bench failed: {failure}", file=sys.stderr)
+        return 1
     result = figures(measure.read_wrdata(folder / "converter.txt"), mode, vdd)
     conversions = plan(mode)
     volts = input_volts([code for _, code in conversions])
@@ -183,6 +193,7 @@ def main(arguments):
         print(f"vin{index}_mv = {vin * 1e3:.3f}")
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
+    print(f"cs_over_cf = {blocks.ratio(capacitors):.6g}")
     print(f"ngspice_cpu_s = {cpu:.0f}")
     if mode != "fast":
         return 0
@@ -193,13 +204,14 @@ def main(arguments):
 def report_model_agreement(volts, codes, runner, cpu_before):
     """The model's own block runs at this corner, then its codes for the same inputs against the transistors'."""
     try:
-        parameters, _ = runner.parameters(ripple=False)
+        parameters, _ = runner.parameters(ripple=False, noise=False)
         model_codes, error = model_agreement(volts, codes, parameters)
     except measure.MeasurementError as failure:
         print(f"model agreement failed: {failure}", file=sys.stderr)
         return 1
     for index, code in enumerate(model_codes):
         print(f"model_code{index} = {code}")
+    print(f"model_cs_over_cf = {parameters.cs_over_cf:.6g}")
     print(f"model_error_lsb = {error:.6g}")
     print(f"model_block_cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - cpu_before:.0f}")
     return 0

@@ -100,7 +100,26 @@ The project's own rows, from the same run, cover the repairs of the first landin
 | comparator_threshold | 0.080 V | at most 0.1 V | 0.020 V | ss_cold | schematic | |
 | comparator_offset | 8.54 mV sigma | at most 10 mV | 1.46 mV | tt, 8 samples | schematic | |
 
-Every row that is not met is listed in `signoff/pending` with its best figure. The planted faults are caught:
+The mdac_kept figures above are those of the settling deck, gain and offset together at one residue level.
+Both rows now judge the gain of each decision fitted from two residue levels of the step deck (mdac_steps, one
+conversion in converter timing), with each decision's offset printed beside it. The new deck has been run at tt
+only (`signoff sim`, extracted OTA):
+
+| Row | Gain error | Offsets (d = +1, -1, 0) | Limit |
+|---|---|---|---|
+| mdac_kept | 0.067 % | +0.37, -0.36, -0.02 mV | at most 0.2 % |
+| mdac_kept_slow | 0.071 % | +0.42, -0.40, -0.02 mV | at most 0.2 % |
+
+The model takes the same fit, so a constant error of the kept residue stays an offset in the model (design
+notes, Behavioural model). The model's block decks draw their own mismatch at a sample's seed, not the
+converter's, so model_agreement is held at the nominal corners, and model_agreement_samples prints the same
+comparison at the four samples with both sides' Cs/Cf beside it. In the clean-clone CI run on 41d05f6 sample 3
+read 7, 67, 127, 187 and 247 on the transistors and 9, 68, 128, 188 and 248 in the model, before the offset
+term.
+
+Every row that is not met is listed in `signoff/pending` with its best figure. switch_stress and its crossing
+row bootstrap_stress carry `out_of_reach` with the records of nine variants of the switch in `signoff/attempts/`,
+so they stay printed and pending as unmet rows that may stand at a release. The planted faults are caught:
 one_sided_boost by tail_boost, short_sampling_capacitor (both Cs 8% small) by sndr, negative_weight_shift by the
 sequencer's testbench, and crossed_input_pair by the OTA's LVS. The datasheet is `doc/datasheet.md`.
 
@@ -162,7 +181,9 @@ passives, ff at 1.98 V and -20 C with high passives).
 | mdac_cm_excursion | 23.4 mV | at most 50 mV | 26.6 mV | ss_cold_rc_low |
 | mdac_kept | 0.185 % | at most 0.2 % | 0.015 % | ff_hot_low |
 
-The crossing configuration simulates every block as a schematic.
+The table above simulated every block as a schematic. The crossing configuration now gives the OTA its layout
+key, so every crossing row simulates the extracted OTA, and mdac_kept there judges the step deck's gain. It has not
+been run whole on the extracted OTA.
 
 ## Start-up and speed changes
 
@@ -218,21 +239,66 @@ CI (`.ci/run`) installs what it needs, builds the netlists, the layout and the s
 
 ## Run times
 
-A whole `.ci/run` on a clean clone of commit 8fbc873 with an empty HOME took 3163 s (52 min 43 s) of wall time on
-this machine, with one thread in every ngspice run and signoff running up to eight simulations at once. A second
-clean clone of commit 33fb8ee, which changed only documents and the reasons in the pending list, took 3478 s and
-gave the same figures. CI prints
-its own wall time on its last line. That is well over the 30 minutes aimed at, for four reasons. The converter
-rows simulate the extracted OTA, which made the converter runs about 1.5 times slower. Each fast converter run also
-runs the model's block simulations for model_agreement, and the model bench runs at four corners and four samples.
-The MDAC bench, which those block simulations reuse, runs at reltol 1e-5, because its kept-residue figure is a
-charge of about 0.1 fC and moved by up to 0.1% at the default tolerance (design notes), and that doubled its time.
-And signoff starts the runs in the order of the locked rows, so the slow converter run, the longest one, starts
-several minutes in. Inside that CI run the converter's own ngspice run took 368 to 394 s of CPU in fast mode
-(11.1 us), 931 s in slow mode at tt (44.5 us) and 340 to 371 s for the speed-change runs, and the model's block
-simulations 250 to 281 s in each fast converter run (123 to 151 s before the tolerance change). The earlier
-clean-clone runs took 2226 s on commit 14645b1, and 2003 s and 1569 s on commits b2c20ee and fa254ce, before the
-model and the flow.
+CI prints its wall time and its CPU time (user and system time of every process that it waited for, from bash's
+`times`) on its last two lines. A whole `.ci/run` on a clean clone of commit 41d05f6 with an empty HOME, alone on
+this machine, took 5553 s of wall time and 33882 s of CPU (561 min 19 s user, 3 min 22 s system). CPU time
+differs by more than two times between machines, so the split below and every saving are ratios on this
+machine. Each figure is the run's own time with eight runs at once on eight cores (ngspice's elapsed time, or
+the CPU time that the converter and model benches print). Builds, tests and the OTA's own configuration are the
+remainder.
+
+| Part of the landed CI (41d05f6) | Runs | CPU (s) |
+|---|---|---|
+| converter, fast mode, with the model's block runs for model_agreement | 4 corners + 4 samples | 8785 (block runs 3578, of which the settling deck about 420 a run) |
+| model | 4 corners + 4 samples | 5207 (the settling deck about 420 a run) |
+| mdac_settle, fast and slow mode | 4 corners x 2 modes | 4523 (slow mode 2825) |
+| crossing configuration | 7 corners | 4004 (mdac_settle 1926) |
+| planted faults (the model at 4 corners for short_sampling_capacitor, tail_boost for one_sided_boost) | | 2863 |
+| mdac_psrr | 4 corners x 6 samples | 2029 |
+| startup | 4 corners | 1761 |
+| converter_slow | tt | 1530 |
+| converter_speed | tt, ss_cold | 1350 |
+| bootstrap_switch, comparator, tail_boost, ota_gain, ota_loop, flow, logic | | 1617 |
+| builds, tests and the OTA's own configuration | | 214 |
+
+The settling deck at reltol 1e-5 took about 420 s of each fast converter run's 450 s of block runs and of each
+model run's 650 s, and it ran 20 times (8 converter runs, 8 model runs and 4 fault runs). The model now takes its stage from the
+step deck, and the MDAC decks were retimed. Single runs at tt with `signoff sim` (extracted OTA, two ngspice runs
+at once on this machine, which other work shared) gave these CPU times:
+
+| Deck, tt | Before (s) | After (s) |
+|---|---|---|
+| model's stage deck, fast mode | settling deck at reltol 1e-5: 420 to 457 in the CI run | mdac_steps at reltol 1e-4: 150 and 166 (225 at reltol 1e-5) |
+| mdac_kept_slow's deck | mdac_settle, slow mode: 749 in the CI run | mdac_steps, slow mode, 2 ns largest step: 165 (412 with 0.5 ns) |
+| mdac_settle, fast mode | 457 in the CI run (reltol 1e-5) | 302 (reltol 1e-4) |
+| model's block runs in the fast converter run (model_agreement 0 LSB) | 448 in the CI run | 211 (the converter itself 677 against 649) |
+| converter_slow | 1513 in the CI run (0.5 ns largest step) | 677 (2 ns largest step, a 250th of the phase as in fast mode), with the same five codes and 0.171302 mW against 0.171301 mW |
+| model bench | 629 in the CI run | 238 (of which the step deck 137), SNDR 49.32 dB against 49.26 dB |
+
+The fast converter runs also leave out the noise deck, which model_agreement does not use. The crossing
+configuration now simulates the extracted OTA. Its mdac_settle at tt took 298 s in the CI run (schematic, reltol
+1e-5), 182 s on the schematic at reltol 1e-4 and 302 s on the extracted OTA at reltol 1e-4, so the extraction
+costs 1.66 times on that deck and the tolerance wins it back. The crossing configuration also runs mdac_steps at
+its seven corners for mdac_kept. Scaled by these ratios, the parts of CI come to:
+
+| Part | Landed CI (s) | Estimate (s) |
+|---|---|---|
+| converter, fast mode, 8 runs | 8785 | 6890 |
+| model, 8 runs | 5207 | 1970 |
+| mdac_settle, now fast mode only | 4523 | 1120 |
+| mdac_steps, fast and slow mode | | 1260 |
+| crossing configuration, extracted OTA | 4004 | 5350 |
+| planted faults | 2863 | 1290 |
+| converter_slow | 1530 | 690 |
+| mdac_psrr, startup, converter_speed, other benches, builds | 6971 | 6971 |
+| total | 33882 | 25540 (75%) |
+
+This is an estimate from single runs at tt, and the whole CI has not been run on this branch. At 25540 s CI needs
+at least 53 minutes on eight cores and 213 minutes on two, so it stays over both aims. What is left is mostly the
+converter's own transistor runs (about 6500 s fast and 1350 s for the speed changes), mdac_psrr (2029 s),
+startup (1761 s) and the crossing's two MDAC decks. A fast converter run at tt with a 1 ns largest step took
+560 s against 677 s, with the same five codes and 0.582621 mW against 0.582619 mW. It has not been run at the
+other corners or samples, so fast mode keeps 0.5 ns.
 
 ## Runs outside CI
 
