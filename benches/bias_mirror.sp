@@ -20,9 +20,9 @@ xslow vdd 0 ibias_slow speed_slow iota_slow bias_mirror
 
 * Loads like the OTA's diode-connected ib device, each behind a 0 V ammeter
 vsense_fast iota_fast load_fast 0
-xload_fast load_fast load_fast 0 0 sky130_fd_pr__nfet_01v8 L=1 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xload_fast load_fast load_fast 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vsense_slow iota_slow load_slow 0
-xload_slow load_slow load_slow 0 0 sky130_fd_pr__nfet_01v8 L=1 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xload_slow load_slow load_slow 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .control
 op
@@ -31,8 +31,8 @@ let fast_ua = 1e6 * i(vsense_fast)
 let slow_ua = 1e6 * i(vsense_slow)
 echo "iota_fast_ua = $&fast_ua"
 echo "iota_slow_ua = $&slow_ua"
-let ratio_fast = fast_ua / 20
-let ratio_slow = slow_ua / 5
+let ratio_fast = fast_ua / 5
+let ratio_slow = slow_ua / 1.25
 echo "ratio_fast = $&ratio_fast"
 echo "ratio_slow = $&ratio_slow"
 if slow_ua > 0

@@ -11,10 +11,10 @@ OTA open-loop differential DC gain, bench current into ib, MDAC hold-phase loads
 
 * supply, bias and references
 * The drawn OTA is judged alone, so the bench gives its ib pin what the bias mirror delivers,
-* 20 uA in fast mode and 5 uA in slow mode, with 10 MOhm across the source.
+* 5 uA in fast mode and 1.25 uA in slow mode, with 10 MOhm across the source.
 vsupply vsup 0 {vdd}
 rsupply vsup vdd 1
-ibias vdd iota {5u + speed*15u}
+ibias vdd iota {1.25u + speed*3.75u}
 rbias vdd iota 10meg
 vvcm vcm_src 0 0.9
 rvcm vcm_src vcm 100

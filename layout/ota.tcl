@@ -4,66 +4,66 @@
 # equal pieces for the common-centroid rows. Bodies go to the row's supply.
 #   name     type   W     L    nf drain gate  source units
 set devices {
-    Mbias    nfet   8     1    2  ib    ib    vss   1
+    Mbias    nfet   2     1    1  ib    ib    vss   1
     Minp     nlvt   20    0.8  4  v1n   inp   tail  2
     Minn     nlvt   20    0.8  4  v1p   inn   tail  2
-    Mtail    nfet   16    1    4  tail  ib    vss   1
-    Mloadn   pfet   10    2    2  v1n   pfix  vdd   1
-    Mloadp   pfet   10    2    2  v1p   pfix  vdd   1
+    Mtail    nfet   8     1    4  tail  ib    vss   1
+    Mloadn   pfet   5     2    2  v1n   pfix  vdd   1
+    Mloadp   pfet   5     2    2  v1p   pfix  vdd   1
     Mfixd    pfet   5     2    1  pfix  pfix  vdd   1
     Mfix     nfet   2     1    1  pfix  ib    vss   1
-    Mcln     pfet   10    0.5  2  v1n   pcm   vdd   1
-    Mclp     pfet   10    0.5  2  v1p   pcm   vdd   1
-    Mcmd     pfet   10    0.5  2  pcm   pcm   vdd   1
-    Mcm      nfet   4     1    1  pcm   ctrl  vss   1
-    Moutp    plvt   40    1    8  outp  v1n   vdd   1
-    Moutn    plvt   40    1    8  outn  v1p   vdd   1
-    Msinkp   nfet   32    1    8  nsp   ib    vss   1
-    Msinkn   nfet   32    1    8  nsn   ib    vss   1
-    Mcasp    nfet   32    0.5  8  outp  ncas  nsp   1
-    Mcasn    nfet   32    0.5  8  outn  ncas  nsn   1
-    Mcasb    pfet   5     2    1  ncas  pfix  vdd   1
-    Mcasd    nfet   0.5   2    1  ncas  ncas  vss   1
-    Mzp      nnat   10    0.9  5  v1n   rzg   zcp   1
-    Mzn      nnat   10    0.9  5  v1p   rzg   zcn   1
-    Mrzr     plvt   5     1    1  rzs   rzs   vdd   1
-    Mrzd     nnat   2     0.9  1  vdd   rzg   rzs   1
-    Mrzs     nfet   6     1    1  rzsc  ib    vss   1
-    Mrzsc    nfet   6     0.5  1  rzs   ncas  rzsc  1
-    Mrzc     plvt   5     1    1  rzg   rzs   vdd   1
-    Mrzg     nfet   3.6   1    1  rzgc  ib    vss   1
-    Mrzgc    nfet   3.6   0.5  1  rzg   ncas  rzgc  1
-    Mrzba    nfet   6     0.5  1  rzsc  difa  vss   1
-    Mrzbb    nfet   6     0.5  1  rzsc  difb  vss   1
-    Mrzga    nfet   4     0.5  1  rzgc  difa  vss   1
-    Mrzgb    nfet   4     0.5  1  rzgc  difb  vss   1
+    Mcln     pfet   5     0.5  1  v1n   pcm   vdd   1
+    Mclp     pfet   5     0.5  1  v1p   pcm   vdd   1
+    Mcmd     pfet   5     0.5  1  pcm   pcm   vdd   1
+    Mcm      nfet   2     1    1  pcm   ctrl  vss   1
+    Moutp    plvt   14    1    4  outp  v1n   vdd   1
+    Moutn    plvt   14    1    4  outn  v1p   vdd   1
+    Msinkp   nfet   12    1    4  nsp   ib    vss   1
+    Msinkn   nfet   12    1    4  nsn   ib    vss   1
+    Mcasp    nfet   12    0.5  4  outp  ncas  nsp   1
+    Mcasn    nfet   12    0.5  4  outn  ncas  nsn   1
+    Mcasb    pfet   2.5   2    1  ncas  pfix  vdd   1
+    Mcasd    nfet   0.42  4    1  ncas  ncas  vss   1
+    Mzp      nnat   2.1   0.9  3  v1n   rzg   zcp   1
+    Mzn      nnat   2.1   0.9  3  v1p   rzg   zcn   1
+    Mrzr     plvt   0.875 1    1  rzs   rzs   vdd   1
+    Mrzd     nnat   0.42  0.9  1  vdd   rzg   rzs   1
+    Mrzs     nfet   1.125 1    1  rzsc  ib    vss   1
+    Mrzsc    nfet   1.125 0.5  1  rzs   ncas  rzsc  1
+    Mrzc     plvt   0.875 1    1  rzg   rzs   vdd   1
+    Mrzg     nfet   0.75  1    1  rzgc  ib    vss   1
+    Mrzgc    nfet   0.75  0.5  1  rzg   ncas  rzgc  1
+    Mrzba    nfet   4.5   0.5  1  rzsc  difa  vss   1
+    Mrzbb    nfet   4.5   0.5  1  rzsc  difb  vss   1
+    Mrzga    nfet   1.9   0.5  1  rzgc  difa  vss   1
+    Mrzgb    nfet   1.9   0.5  1  rzgc  difb  vss   1
     Msensp   nlvt   5     0.8  1  sena  senp  stail 1
     Msensn   nlvt   5     0.8  1  senb  senn  stail 1
-    Mstail   nfet   8     1    2  stail ib    vss   1
-    Mmira    plvt   10    1    2  sena  sena  vdd   1
-    Mmirb    plvt   10    1    2  senb  senb  vdd   1
-    Mcopa1   plvt   5     1    1  difa  sena  vdd   1
-    Mcopa2   plvt   5     1    1  mira  sena  vdd   1
-    Mcopb1   plvt   5     1    1  difb  senb  vdd   1
-    Mcopb2   plvt   5     1    1  mirb  senb  vdd   1
-    Mdioa    nfet   2     1    1  mira  mira  vss   1
-    Mdiob    nfet   2     1    1  mirb  mirb  vss   1
-    Msuba    nfet   2.2   1    1  difa  mirb  vss   1
-    Msubb    nfet   2.2   1    1  difb  mira  vss   1
-    Mdifa    nfet   4     1    1  difa  difa  vss   1
-    Mdifb    nfet   4     1    1  difb  difb  vss   1
-    Mtba     nfet   64    1    8  tail  difa  vss   4
-    Mtbb     nfet   64    1    8  tail  difb  vss   4
-    Mqa      nfet   16    1    2  qs    difa  vss   1
-    Mqb      nfet   16    1    2  qs    difb  vss   1
-    Mqc      nlvt   10    0.8  2  qb    vcm   qs    1
-    Mqd      plvt   8     1    1  qb    qb    vdd   1
-    Mlbn     plvt   16    1    2  v1n   qb    vdd   1
-    Mlbp     plvt   16    1    2  v1p   qb    vdd   1
-    Msbap    nfet   48    0.5  4  nsp   difa  vss   1
-    Msbbp    nfet   48    0.5  4  nsp   difb  vss   1
-    Msban    nfet   48    0.5  4  nsn   difa  vss   1
-    Msbbn    nfet   48    0.5  4  nsn   difb  vss   1
+    Mstail   nfet   1.6   1    1  stail ib    vss   1
+    Mmira    plvt   4     1    1  sena  sena  vdd   1
+    Mmirb    plvt   4     1    1  senb  senb  vdd   1
+    Mcopa1   plvt   4     1    1  difa  sena  vdd   1
+    Mcopa2   plvt   2     1    1  mira  sena  vdd   1
+    Mcopb1   plvt   4     1    1  difb  senb  vdd   1
+    Mcopb2   plvt   2     1    1  mirb  senb  vdd   1
+    Mdioa    nfet   1     1    1  mira  mira  vss   1
+    Mdiob    nfet   1     1    1  mirb  mirb  vss   1
+    Msuba    nfet   4     1    1  difa  mirb  vss   1
+    Msubb    nfet   4     1    1  difb  mira  vss   1
+    Mdifa    nfet   1     0.5  1  difa  difa  vss   1
+    Mdifb    nfet   1     0.5  1  difb  difb  vss   1
+    Mtba     nfet   15    0.5  8  tail  difa  vss   4
+    Mtbb     nfet   15    0.5  8  tail  difb  vss   4
+    Mqa      nfet   3.5   0.5  2  qs    difa  vss   1
+    Mqb      nfet   3.5   0.5  2  qs    difb  vss   1
+    Mqc      nlvt   8     0.8  2  qb    vcm   qs    1
+    Mqd      plvt   3     1    1  qb    qb    vdd   1
+    Mlbn     plvt   6     1    2  v1n   qb    vdd   1
+    Mlbp     plvt   6     1    2  v1p   qb    vdd   1
+    Msbap    nfet   30    0.5  4  nsp   difa  vss   1
+    Msbbp    nfet   30    0.5  4  nsp   difb  vss   1
+    Msban    nfet   30    0.5  4  nsn   difa  vss   1
+    Msbbn    nfet   30    0.5  4  nsn   difb  vss   1
     Mswpoen  nfet   0.42  0.15 1  crpo  phe   vcm   1
     Mswpoep  pfet   0.84  0.15 1  crpo  phe_b vcm   1
     Mswpoon  nfet   0.42  0.15 1  crpo  pho   outp  1
@@ -90,10 +90,10 @@ set devices {
     Mprewp   plvt   4     0.35 1  v1ref pre_b v1p   1
     Mpreda   nfet   1     0.15 1  difa  pre   vss   1
     Mpredb   nfet   1     0.15 1  difb  pre   vss   1
-    Mv1rp    plvt   40    1    8  v1ref v1ref vdd   1
-    Mv1rc    nfet   32    0.5  8  v1ref ncas  v1rc  1
-    Mv1ron   nfet   4     0.15 1  v1rc  pre   v1rs  1
-    Mv1rs    nfet   32    1    8  v1rs  ib    vss   1
+    Mv1rp    plvt   14    1    4  v1ref v1ref vdd   1
+    Mv1rc    nfet   12    0.5  4  v1ref ncas  v1rc  1
+    Mv1ron   nfet   2     0.15 1  v1rc  pre   v1rs  1
+    Mv1rs    nfet   12    1    4  v1rs  ib    vss   1
 }
 
 # MIM capacitors: name, W, L, top plate, bottom plate, the side of the block and the row
@@ -101,10 +101,10 @@ set devices {
 set capacitors {
     Crp  5   5   crpc  crpo  left   1
     Csp  7   7   ctrl  outp  left   1
-    Ccp  20  20  zcp   outp  left   4
+    Ccp  14  14  zcp   outp  left   4
     Crn  5   5   crnc  crno  right  1
     Csn  7   7   ctrl  outn  right  1
-    Ccn  20  20  zcn   outn  right  4
+    Ccn  14  14  zcn   outn  right  4
 }
 
 set ports {vdd vss inp inn senp senn outp outn vcm ib phe phe_b pho pho_b pre pre_b}
