@@ -66,6 +66,79 @@ With all three changes and the switch's edge repair below, `signoff sim signoff/
 still loses 0.05% to 0.09% more than d = 0 in the amplify phase itself. Ideal reference switches and slower
 reference edges did not change that part, and its cause is not known.
 
+**Slow settling tail from the boost nodes (R18).** The subtractors took 1.1 times the opposite half of the sense
+current, a dead zone of 10% of it, and a few mV of offset in the replica pair or a few percent in the pfet and nfet
+mirrors use that up. With mismatch one boost node (difa or difb) then stood partly on, as a diode at a fraction of a
+uA with about 1.2 pF of boost gates on it, and even with no offset a node that had been on returned with the 0.25 uA
+that the subtractor had to spare. The boost current therefore fell over hundreds of ns after each step, and the
+halves' mismatch turned part of it into a differential error, which is the 0.2 to 0.4 mV that mdac_settle saw drift
+back between 80 and 600 ns. The waveforms of that circuit were not saved here, so this is the analysis the repair
+was built on, and the mismatch runs below are its check. The subtractors are now four times their diode (Msuba,
+Msubb), and the copies into difa and difb carry the whole of Ia and Ib (Mcopa1, Mcopb1), so a boost node carries
+max(0, Ia - 2 Ib). The boost is exactly off until one side of the replica pair carries twice the other's current,
+about 25 mV of imbalance, far beyond its offset, and below that the subtractor pulls the node to ground with
+2 uA to spare at balance. The boost mirrors are also at L=0.5, which leaves about a third of the gate area on difa and difb.
+
+**Bias cut to the boost (R22, R24).** The quiescent currents were cut so that the boost does the slewing. The bias
+mirror's output units were cut to 1.25 uA and its pfet branch to 5 uA, so ib is 5 uA in fast mode and 1.25 uA in
+slow mode, and the OTA keeps 2.5 uA/um in its L=1 mirrors. The branches in fast mode at tt, as R22 measured
+them on the landed OTA (extracted) and as the new device ratios set them (not measured branch by branch):
+
+| Branch | Landed (uA) | Now, by ratio (uA) |
+|---|---|---|
+| second stage (Msinkp, Msinkn) | 154 | 60 |
+| first-stage tail and loads | 39 | 20 |
+| sense pair and subtractor mirrors | 41 | 10 |
+| nulling-resistor bias (Mrzs, Mrzg) | 24 | 4.7 |
+| CMFB control (Mcm) | 10 | 5 |
+| fixed bias (Mfix, Mcasb) | 10 | 7.5 |
+| preset replica, averaged over a conversion | 5 | 1.9 |
+| bias mirror, pfet branch and outputs | 31 | 10 |
+
+The first cut (tail 15 uA, Miller capacitors 17 um square, nulling resistor scaled with 1/gm2) missed three rows at
+the schematic's corners. pm_boosted read 53.5 deg at ss_hot in slow mode, mdac_settling 0.188% and cm_excursion
+52 mV at ss_hot (`signoff sim --schematic`). The nulling resistor was too small for the new ratio of load to Miller capacitance, so
+its zero no longer met the second pole. Narrowing Mzp and Mzn from 4.5 um in five fingers to 2.1 um in three took
+pm_hold_quiescent at ff_cold from 61.7 to 78.3 deg, which allowed 14 um Miller capacitors, but the boosted
+margin at ff_cold then fell to 50 deg, because the resistor no longer fell with the boosted second stage. Mrzba and
+Mrzbb at 4.5 um (from 2.8) restored it to 61 deg. mdac_settling at ss_hot was then 0.119%, and a tail of 20 uA in
+place of 15 uA took it to 0.015%. The fixed and CMFB loads must follow the tail, or the CMFB holds the output common
+mode off vcm (96 mV of cm_excursion at ss_hot with the loads left at 15 uA). A version with Mfix and Mcm at 0.75 and
+1 um, to save 5 uA, left ctrl 36 mV above ib at ss_hot and the output common mode more than 50 mV off at ss_cold,
+because of their narrow-width threshold, and pm_common_mode fell to 50 deg. Mfix and Mcm are therefore copies of
+Mbias again, each pfet mirror is 1:1, and the CMFB input matches Mbias at ctrl = ib as before. In the boosted
+operating point the loads then took more of the boost than the tail, because Mqa works at a larger VDS than Mtba at
+L=0.5, and ota_loop at ff_cold in slow mode found the output common mode more than 50 mV low. Mqa and Mqb are 7%
+under a quarter of Mtba, which put it 13 mV low.
+
+The figures below are schematic runs (`signoff sim --schematic`, fast mode unless the row says otherwise). The
+MDAC rows ran on the final sizes. The OTA rows ran one or two steps earlier, as noted, and were not repeated on the
+final sizes before this entry was written.
+
+| Row | ss_hot | ff_cold | ss_cold | tt |
+|---|---|---|---|---|
+| mdac_settling (%) | 0.0196 | 0.0002 | 0.0162 | 0.0013 |
+| cm_excursion (mV) | 24.9 | 45.5 | 35.0 | 32.9 |
+| mdac_kept (%) | 0.134 | 0.101 | 0.111 | 0.100 |
+| ota_gain (dB), worse mode, Mfix and Mcm at 1 um | 69.7 | 73.6 | 70.5 | 72.9 |
+| tail_boost, worse mode, Mfix and Mcm at 1 um | 3.73 | 3.65 | 3.38 | 3.68 |
+| pm_quiescent (deg), worse mode, Mqa at 3.75 um | 62.5 | 65.1 | 57.3 | 61.8 |
+| pm_boosted (deg), worse mode, Mqa at 3.75 um | 69.6 | 58.6 (Mqa 3.5) | 60.4 | 62.9 |
+| pm_common_mode (deg), worse mode, Mqa at 3.75 um | 59.8 | 59.5 | 59.9 | 60.2 |
+
+With mismatch (the decks of signoff's samples 1 to 4, seeds 1 to 4, run directly in ngspice on the final sizes),
+mdac_settling reads 0.0107, 0.0135, 0.0020 and 0.0036% at tt, against 0.017, 0.394, 0.017 and 0.154% before the
+change (R18), and the drift after 80 ns is gone. The samples at ff_cold were not run. cm_excursion reads 42.7,
+50.6, 32.9 and 44.7 mV in the same samples, so sample 2 is 0.6 mV over the row's 50 mV, which holds without
+mismatch, and the kept residue with mismatch is dominated by the Cs to Cf ratio (0.17 to 0.74%).
+
+The converter at tt (the converter bench's own deck run directly in ngspice, fast mode, schematic, with Mfix and
+Mcm still at 1 um and 1:2 pfet mirrors) read the ideal codes 8, 68, 128, 188 and 248 and 0.230 mW, against 0.583 mW
+for the landed converter with the OTA extracted. The copies of Mbias add about 5 uA, or 0.009 mW, and the final
+sizes were not run in the converter. The startup and mdac_psrr benches were not run on the new sizes, and neither
+was the drawn layout. The common-mode excursion at ff_cold has only 4.5 mV of margin, so it is the first row to
+recheck when the layout adds its wiring.
+
 ## Sub-ADC
 
 **Comparator kickback left charge on Cs.** The comparators evaluated on the rising clock edge, 1 to 2 ns before
