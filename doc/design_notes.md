@@ -128,9 +128,10 @@ final sizes before this entry was written.
 
 With mismatch (the decks of signoff's samples 1 to 4, seeds 1 to 4, run directly in ngspice on the final sizes),
 mdac_settling reads 0.0107, 0.0135, 0.0020 and 0.0036% at tt, against 0.017, 0.394, 0.017 and 0.154% before the
-change (R18), and the drift after 80 ns is gone. The samples at ff_cold were not run. cm_excursion reads 42.7,
-50.6, 32.9 and 44.7 mV in the same samples, so sample 2 is 0.6 mV over the row's 50 mV, which holds without
-mismatch, and the kept residue with mismatch is dominated by the Cs to Cf ratio (0.17 to 0.74%).
+change (R18), and 0.0055 and 0.0070% for samples 1 and 2 at ff_cold. Samples 3 and 4 at ff_cold were not run.
+cm_excursion in the same samples reads 42.7, 50.6, 32.9 and 44.7 mV at tt and 52.6 and 57.8 mV at ff_cold, over the
+row's 50 mV, which is held without mismatch, so the common-mode control needs more margin. The kept residue with
+mismatch is dominated by the Cs to Cf ratio (0.17 to 0.74% at tt).
 
 The converter at tt (the converter bench's own deck run directly in ngspice, fast mode, schematic, with Mfix and
 Mcm still at 1 um and 1:2 pfet mirrors) read the ideal codes 8, 68, 128, 188 and 248 and 0.230 mW, against 0.583 mW
