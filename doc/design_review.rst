@@ -191,3 +191,81 @@ and each repair has a row of its own or a bench that covers it.
        on large inputs, so they were dropped.
      - comparator_threshold row (comparator bench, both thresholds within 0.1 V of +-Vref/4 for output common
        modes of 0.80 to 1.00 V, every corner)
+
+Review of the second landing and of the plan's additions
+--------------------------------------------------------
+
+The landed converter was run on a clean clone and its power was split by block in a whole fast conversion at tt.
+A further reading of the plan's additions beyond the specification (power target, power-down, capacitor leaf, CI
+budget) gave R24 to R29, of which R25, R26, R28 and R29 belong to the power-down pin and the drawn capacitors and are
+not built yet. Rows marked open below are in ``signoff/pending`` under keys of their own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - R18
+     - high
+     - The drawn OTA settled twenty times worse than its schematic (0.0775% against 0.0040% at tt), and with
+       four fixed-seed mismatch samples at tt mdac_settle read up to 0.307% extracted and 0.394% on the schematic.
+     - Open in this release. The cause was found on the schematic: the subtractors' dead zone of 10% left a
+       boost node partly on under mismatch, and it returned slowly. The repair (subtractors four times their
+       diode, boost exactly off below about 25 mV of imbalance) reads 0.0020 to 0.0135% over the four samples
+       at tt on the schematic, together with the power cut of R22 (design notes). A mirror-drawn layout balanced
+       the couplings but settled worse (0.178% at tt, extracted), so neither is in this release.
+     - mdac_settling_mismatch and ota_layout_balance in the pending list, until the row with four samples at tt
+       and ff_cold runs on the drawn OTA
+   * - R19
+     - medium
+     - The model took a per-step offset as a gain error for each decision (48.89 dB against 49.38 dB).
+     - Gain and offset per decision are fitted from two residue levels of a short step deck in converter
+       timing (mdac_steps), and the model's stage equation carries an offset per decision. mdac_kept judges the
+       fitted gain and prints the offsets beside it.
+     - model tests with a known gain and offset per decision; mdac_kept and mdac_kept_slow rows;
+       model_agreement_samples (printed, stretch), because the block decks draw other mismatch values than the
+       converter
+   * - R20
+     - medium
+     - The crossing configuration simulated the OTA as a schematic.
+     - The crossing configuration names the OTA's layout, so every crossing row runs the extracted OTA.
+     - every row of ``signoff run signoff/crossing.toml``
+   * - R21
+     - medium
+     - The start-up bench left out the sequencer, so nothing showed recovery from a bad state.
+     - A converter run of one conversion starts from outputs at the rails, summing nodes at ground, the boost
+       on for both polarities and the CMFB's control and plates charged (``.ic``), with the sequencer, drivers
+       and sub-ADC, through reset.
+     - restart_code row (restart bench, both modes, tt and ss_cold, extracted OTA)
+   * - R22
+     - medium
+     - 86% of the macro's 328 uA was OTA quiescent current, and the boost acted for under 1% of a conversion.
+     - Open in this release. A lower-power schematic (second stage 60 uA, tail 20 uA, 5 uA into ib) read
+       0.230 mW at tt on the schematic, but its OTA rows were not rerun on the final sizes, its common-mode
+       excursion with mismatch reached 57.8 mV at ff_cold, and it is not drawn yet (design notes).
+     - power_fast_target in the pending list; the boost plot in the datasheet shows the tail current of this
+       release through the worst amplify step at ss_hot
+   * - R23
+     - medium
+     - The plan budgeted the Cs to Cf ratio at 0.054% three sigma, where the kit's MIM model gives about 0.3%
+       sigma.
+     - Budget corrected in the plan. Cs and Cf stay at 300 fF.
+     - dc_fast_mismatch and sndr_mismatch rows
+   * - R24
+     - high
+     - A 40 uA second stage would take pm_boosted in hold at ff_cold under 55 deg.
+     - The lower-power schematic keeps 60 uA in the second stage, sized from pm_boosted at ff_cold (58.6 deg
+       on the schematic in slow mode). Not in this release, with R22.
+     - pm_boosted row at every corner on the drawn OTA, once the lower-power OTA is drawn
+   * - R27
+     - high
+     - CI took 53 to 58 minutes on eight cores in earlier runs, and a clean-clone run of the landed commit took
+       5553 s of wall time and 33,882 s of CPU on the machine of this release.
+     - The model's block runs use the short step deck in place of the 600 ns settle bench at reltol 1e-5, and
+       the other runs were shortened where their figures do not move (README, Run times). CI prints its wall and
+       CPU time.
+     - CI wall and CPU time in the README, measured beside the landed commit's on the same machine

@@ -243,7 +243,8 @@ def plot_boost():
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(7.5, 5.5), sharex=True)
     top.plot(elapsed, tail[window] * 1e6)
     top.axhline(quiescent * 1e6, color="grey", linewidth=0.8, linestyle="--")
-    top.text(150, quiescent * 1e6 * 1.15, f"quiescent {quiescent * 1e6:.1f} uA", fontsize=8, color="grey")
+    top.text(0.98, 0.06, f"dashed: before the edge, {quiescent * 1e6:.1f} uA", transform=top.transAxes, ha="right",
+             fontsize=8, color="grey")
     top.set_ylabel("first-stage tail current (uA)")
     top.grid(True, linewidth=0.3)
     bottom.plot(elapsed, differential[window])

@@ -66,6 +66,24 @@ With all three changes and the switch's edge repair below, `signoff sim signoff/
 still loses 0.05% to 0.09% more than d = 0 in the amplify phase itself. Ideal reference switches and slower
 reference edges did not change that part, and its cause is not known.
 
+**Slow settling tail under mismatch (open in this release).** With signoff's four fixed-seed mismatch samples at
+tt, mdac_settle read 0.017, 0.394, 0.017 and 0.154% on the schematic and up to 0.307% on the drawn OTA, and at
+nominal the drawn OTA's residue overshot its final value by 0.2 to 0.4 mV at 80 ns and drifted back over 520 ns.
+The subtractors took 1.1 times the opposite half of the sense current, a dead zone of 10% of it, and a few mV of
+offset in the replica pair use that up. One boost node then stands partly on, as a diode at a fraction of a uA
+with about 1.2 pF of boost gates on it, and its slow return becomes a differential drift through the halves'
+mismatch. This is the analysis the repair was built on; the old circuit's waveforms were not saved. With the
+subtractors at four times their diode and the copies into difa and difb carrying the whole of Ia and Ib, a boost
+node carries max(0, Ia - 2 Ib), so the boost is exactly off below about 25 mV of imbalance and the node is pulled
+to ground with 2 uA to spare. On the schematic, together with the bias cut of R22, the same four samples at tt then
+read 0.0107, 0.0135, 0.0020 and 0.0036%. That schematic is commit 10b1d60 with its notes in 8647158 and 9a5a14a,
+which this release keeps in its history but not in its tree, because its OTA rows were not rerun on the final
+sizes, its output common mode with mismatch left the 50 mV band (52.6 and 57.8 mV at ff_cold, samples 1 and 2),
+and its layout was not drawn or extracted. A mirror-drawn layout of the present OTA balanced the couplings of R18
+(outp and outn to ctrl 5.95 and 5.96 fF, against 17.0 and 5.9 fF) but added second trunks and bridges for the nets
+that reach both halves, so the summing nodes went from 12 to 34 fF and the boost nodes from 95 to 144 fF, and the
+extracted mdac_settle read 0.178% at tt and 0.198% at ff_cold, so that layout is not in this release either.
+
 ## Sub-ADC
 
 **Comparator kickback left charge on Cs.** The comparators evaluated on the rising clock edge, 1 to 2 ns before
