@@ -109,28 +109,47 @@ set capacitors {
 
 set ports {vdd vss inp inn senp senn outp outn vcm ib phe phe_b pho pho_b pre pre_b}
 
-# Rows from top to bottom, each centred on the block's axis and with the supply of its bodies.
-# The half circuit of outp is on the left and that of outn on the right. A "dummy:NAME" is a
-# unit of NAME with every terminal on the supply, and "gap:X" leaves X um free.
+# Nets of the two halves, the one on the left first. The block is drawn as a mirror image about
+# x = 0 that swaps the nets of each pair, and every other net is shared by the halves.
+set pairs {
+    inp  inn
+    senp senn
+    v1n  v1p
+    outp outn
+    zcp  zcn
+    nsp  nsn
+    difa difb
+    sena senb
+    mira mirb
+    crpo crno
+    crpc crnc
+}
+
+# Rows from top to bottom, each with the supply of its bodies. A row is placed in slots that
+# are symmetric about the block's axis, so the device in a slot faces the mirror of its
+# neighbour across the axis, or shares its nets with it, or is the same common-centroid unit.
+# A "dummy:NAME" is a unit of NAME with every terminal on the supply, and "gap:X" leaves X um
+# free.
 set rows {
     vdd {Mprepp Mswpcep Mswpcop Mswpoep Mswpoop Mprecp Mswnoop Mswnoep Mswncop Mswncep Mprenp}
     vss {Mprepn Mswpcen Mswpcon Mswpoen Mswpoon Mprecn Mswnoon Mswnoen Mswncon Mswncen Mprenn}
     vdd {Moutp Mlbn Mcln Mloadn Mprevp Mfixd Mcasb Mv1rp Mcmd Mqd Mprewp Mloadp Mclp Mlbp Moutn}
-    vss {Mcasp Msinkp Msbap Msbbp Mv1rc Mv1ron Mv1rs Msbbn Msban Msinkn Mcasn}
-    vss {Mzp Mqa dummy:Minp Minp Minn Minn Minp dummy:Minp Mqb Mqc Mzn}
+    vss {Mcasp Msinkp Msbap Msbbp Mv1rc Mv1ron Mv1rs Msban Msbbn Msinkn Mcasn}
+    vss {Mzp Mqa Mqc dummy:Minp Minp Minn Minn Minp dummy:Minp dummy:Mqc Mqb Mzn}
     vss {dummy:Mtba Mtba Mtbb Mtba Mtbb Mtail Mtbb Mtba Mtbb Mtba dummy:Mtba}
-    vdd {Mmira Mcopa1 Mcopa2 Mcopb2 Mcopb1 Mmirb Mrzr Mrzc}
+    vdd {Mmira Mcopa1 Mcopa2 Mrzr Mrzc Mcopb2 Mcopb1 Mmirb}
     vss {Mbias Mfix Mdioa Msuba Mdifa Mpreda Msensp Mstail Msensn Mpredb Mdifb Msubb Mdiob Mcm Mcasd}
-    vss {Mrzs Mrzsc Mrzg Mrzgc Mrzba Mrzga Mrzgb Mrzbb gap:2 Mrzd}
+    vss {Mrzs Mrzsc Mrzba Mrzga gap:2 Mrzd gap:2 Mrzgb Mrzbb Mrzgc Mrzg}
 }
 
-# Vertical trunks beside the rows, listed from the rows outward. Every net that leaves its
-# row's channel, reaches a capacitor or is a port has one.
-set trunks(left) {
-    v1n outp zcp inp senp sena mira difa tail crpo crpc ctrl vcm phe pho pre ib pfix vss
-}
-set trunks(right) {
-    v1p outn zcn inn senn senb mirb difb qb crno crnc phe_b pho_b pre_b v1ref ncas pcm rzs rzg vdd
+# Vertical trunks of the left side, listed from the rows outward. The right side holds the
+# mirror net of each at the same distance, so a shared net has a trunk on both sides. A net of
+# a pair that reaches both halves (the common-centroid rows, the sense subtractor) has both of
+# its trunks joined by a bridge below its lowest row. The two trunks of such a pair are kept apart by
+# a quiet shared net, because their own coupling counts twice for a differential signal.
+set trunks {
+    v1p tail v1n outp zcp inp vcm inn senp sena mira pre_b mirb difa pre difb crpo crpc ctrl
+    phe phe_b pho pho_b ib pfix qb v1ref ncas pcm rzs rzg vss vdd
 }
 
 array set generator {
@@ -148,12 +167,14 @@ set contact_to_gate 0.145
 set device_gap 1.0
 set track_pitch 0.8
 set trunk_pitch 1.0
+set bridge_pitch 1.0
 
 # Channel tracks and drops are drawn narrow, since no signal current is above a few hundred uA.
 # Trunks stay as wide as their via pads, which would otherwise leave notches under 0.3 um.
 set track_width 0.2
 set drop_width 0.3
 set trunk_width 0.4
+set bridge_width 0.4
 
 proc grid {value} { return [expr {round($value * 200.0) / 200.0}] }
 
@@ -187,6 +208,14 @@ proc vwire {layer x y1 y2 width} {
     rect $layer [expr {$x - $half}] [expr {min($y1, $y2) - $half}] [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
 }
 
+proc mirror {net} {
+    global partner
+    if {[info exists partner($net)]} { return $partner($net) }
+    return $net
+}
+
+proc shared {net} { return [expr {[mirror $net] eq $net}] }
+
 # Generator cell with its left side at x and the bottom of its guard ring at ybase.
 # Returns its centre and size.
 proc place {instance type finger_width length fingers x ybase} {
@@ -207,19 +236,21 @@ proc place {instance type finger_width length fingers x ybase} {
         [expr {2 * $half_width}] [expr {$y2 - $y1}]]
 }
 
-# Finger straps of one device. Returns its stubs as {net x y}, each a via2 on metal2
-# that the channel below reaches with a metal3 drop.
-proc strap {type xc yc finger_width length fingers drain gate source} {
+# Finger straps of one device, drawn as the mirror image when side is -1. Returns its stubs
+# as {net x y}, each a via2 on metal2 that the channel below reaches with a metal3 drop.
+proc strap {type xc yc finger_width length fingers drain gate source side} {
     global gate_contact contact_to_gate
     set pitch [expr {$length + 2 * $contact_to_gate}]
     set gate_y [expr {$yc + $finger_width / 2.0 + $gate_contact($type)}]
-    set first [expr {$xc - $fingers * $pitch / 2.0}]
+    set first [expr {-$fingers * $pitch / 2.0}]
+    set last [expr {-$first}]
+    set at [list apply {{xc side offset} { expr {$xc + $side * $offset} }} $xc $side]
     set stubs {}
     if {$fingers == 1} {
-        set drain_x [expr {$first - 0.55}]
-        set source_x [expr {$first + $pitch + 0.55}]
-        hwire m1 $first $drain_x $yc 0.23
-        hwire m1 [expr {$first + $pitch}] $source_x $yc 0.23
+        set drain_x [{*}$at [expr {$first - 0.55}]]
+        set source_x [{*}$at [expr {$last + 0.55}]]
+        hwire m1 [{*}$at $first] $drain_x $yc 0.23
+        hwire m1 [{*}$at $last] $source_x $yc 0.23
         via 1 $drain_x $yc
         via 1 $source_x $yc
         lappend stubs [list $drain $drain_x $yc] [list $source $source_x $yc]
@@ -231,23 +262,25 @@ proc strap {type xc yc finger_width length fingers drain gate source} {
         set drain_y [expr {$yc + 0.5}]
         set source_y [expr {$yc - 0.5}]
         for {set k 0} {$k <= $fingers} {incr k} {
-            set x [expr {$first + $k * $pitch}]
+            set x [{*}$at [expr {$first + $k * $pitch}]]
             if {$k % 2 == 0} { via 1 $x $drain_y } else { via 1 $x $source_y }
         }
-        set last [expr {$first + $fingers * $pitch}]
-        hwire m2 $first $last $drain_y 0.32
-        hwire m2 $first $last $source_y 0.32
-        set gate_x [expr {$first + 2 * $pitch}]
-        hwire m1 [expr {$first + $pitch / 2.0}] [expr {max($last - $pitch / 2.0, $gate_x)}] $gate_y 0.23
-        hwire m1 [expr {$first + $pitch / 2.0}] [expr {$last - $pitch / 2.0}] [expr {2 * $yc - $gate_y}] 0.23
+        hwire m2 [{*}$at $first] [{*}$at $last] $drain_y 0.32
+        hwire m2 [{*}$at $first] [{*}$at $last] $source_y 0.32
+        set gate_offset [expr {$first + 2 * $pitch}]
+        set gate_x [{*}$at $gate_offset]
+        hwire m1 [{*}$at [expr {$first + $pitch / 2.0}]] \
+            [{*}$at [expr {max($last - $pitch / 2.0, $gate_offset)}]] $gate_y 0.23
+        hwire m1 [{*}$at [expr {$first + $pitch / 2.0}]] [{*}$at [expr {$last - $pitch / 2.0}]] \
+            [expr {2 * $yc - $gate_y}] 0.23
 
         # short fingers are too close for three metal3 drops, so the source strap leaves sideways
-        set source_x [expr {$first + $pitch}]
+        set source_x [{*}$at [expr {$first + $pitch}]]
         if {$pitch < 0.7} {
-            set source_x [expr {$last + 0.75}]
-            hwire m2 $last $source_x $source_y 0.32
+            set source_x [{*}$at [expr {$last + 0.75}]]
+            hwire m2 [{*}$at $last] $source_x $source_y 0.32
         }
-        lappend stubs [list $drain $first $drain_y] [list $source $source_x $source_y]
+        lappend stubs [list $drain [{*}$at $first] $drain_y] [list $source $source_x $source_y]
     }
     set gate_via_y [expr {$gate_y + 0.1}]
     vwire m1 $gate_x $gate_y $gate_via_y 0.23
@@ -261,34 +294,63 @@ units microns
 snap internal
 drc off
 
-# Device table lookup
+# Table lookups
 foreach {name type width length fingers drain gate source units} $devices {
     set device($name) [list $type $width $length $fingers $drain $gate $source $units]
     set used($name) 0
 }
+foreach {left right} $pairs {
+    set partner($left) $right
+    set partner($right) $left
+}
 
-# Rows and their channels
+# Pairs whose nets reach both halves, found from the slots alone. Their bridges go under the
+# channel of the lowest row that they reach, each between two vss shields, so that both nets
+# of a pair see the same neighbours and not each other.
+set row_index 0
+foreach {supply entries} $rows {
+    incr row_index
+    set count [llength $entries]
+    for {set k 0} {$k < $count} {incr k} {
+        set entry [lindex $entries $k]
+        if {![info exists device($entry)]} { continue }
+        lassign $device($entry) type width length fingers drain gate source
+        set half [expr {$k < $count - 1 - $k ? "left" : "right"}]
+        foreach net [list $drain $gate $source] {
+            set seen($net,$half) 1
+            set lowest($net) $row_index
+        }
+    }
+}
+foreach {left right} $pairs {
+    if {[info exists seen($left,right)] || [info exists seen($right,left)]} {
+        lappend strip([expr {max($lowest($left), $lowest($right))}]) $left $right
+    }
+}
+set shields {}
+
+# Rows and their channels. Each net of the left half gets a track in the channel, and its
+# mirror net uses the same track on the right half, so the two are drawn as mirror images.
 set ytop 0.0
 set row_index 0
 foreach {supply entries} $rows {
     incr row_index
 
-    # devices in a row first, so that every ring bottom sits on one line
-    set x 0.0
-    set placed {}
+    # devices drawn apart first, to learn their widths. Magic moved the wrong one of two equal
+    # generator cells that were drawn on top of each other.
     set ybase [expr {$ytop - 40.0}]
-    set row_top -1e9
-    set row_bottom 1e9
+    set slots {}
+    set x 1000.0
     foreach entry $entries {
         if {[string match gap:* $entry]} {
-            set x [expr {$x + [string range $entry 4 end]}]
+            lappend slots [list {} [string range $entry 4 end]]
             continue
         }
         set name $entry
         set terminals {}
         if {[string match dummy:* $entry]} {
             set name [string range $entry 6 end]
-            set instance "dummy_${row_index}_[llength $placed]"
+            set instance "dummy_${row_index}_[llength $slots]"
             set terminals [list $supply $supply $supply]
         } else {
             set instance "$name"
@@ -299,88 +361,183 @@ foreach {supply entries} $rows {
         set unit_fingers [expr {$fingers / $units}]
         set finger_width [expr {double($width) / $fingers}]
         lassign [place $instance $type $finger_width $length $unit_fingers $x $ybase] xc yc size_x size_y
-        lappend placed [list $instance $type $xc $yc $finger_width $length $unit_fingers {*}$terminals]
-        set row_top [expr {max($row_top, $yc + $size_y / 2.0)}]
-        set row_bottom [expr {min($row_bottom, $yc - $size_y / 2.0)}]
-        set x [expr {$x + $size_x + $device_gap}]
+        set x [expr {$x + $size_x + 10.0}]
+        lappend slots [list $instance $size_x $xc $yc $size_y $type $finger_width $length $unit_fingers $terminals]
     }
 
-    # then the row is centred and moved up against the channel above
-    set row_width [expr {$x - $device_gap}]
-    set shift [grid [expr {-$row_width / 2.0}]]
+    # slots as wide as the wider of each mirrored pair, centred on the axis
+    set count [llength $slots]
+    set row_width [expr {$device_gap * ($count - 1)}]
+    for {set k 0} {$k < $count} {incr k} {
+        set slot_width($k) [expr {max([lindex $slots $k 1], [lindex $slots [expr {$count - 1 - $k}] 1])}]
+        set row_width [expr {$row_width + $slot_width($k)}]
+    }
+    set x [expr {-$row_width / 2.0}]
+    for {set k 0} {$k < $count} {incr k} {
+        set mirrored [expr {$count - 1 - $k}]
+        if {$k < $mirrored} {
+            set center($k) [grid [expr {$x + $slot_width($k) / 2.0}]]
+        } elseif {$k == $mirrored} {
+            set center($k) 0.0
+        } else {
+            set center($k) [expr {-$center($mirrored)}]
+        }
+        set x [expr {$x + $slot_width($k) + $device_gap}]
+    }
+
+    # then moved there and up against the channel above
+    set row_top -1e9
+    set row_bottom 1e9
+    foreach slot $slots {
+        lassign $slot instance size_x xc yc size_y
+        if {$instance eq {}} { continue }
+        set row_top [expr {max($row_top, $yc + $size_y / 2.0)}]
+        set row_bottom [expr {min($row_bottom, $yc - $size_y / 2.0)}]
+    }
     set rise [grid [expr {$ytop - $row_top}]]
-    foreach device_row $placed {
-        select cell [lindex $device_row 0]
-        move w [expr {-$shift}]
+    set placed {}
+    for {set k 0} {$k < $count} {incr k} {
+        set slot [lindex $slots $k]
+        lassign $slot instance size_x xc yc size_y type finger_width length fingers terminals
+        if {$instance eq {}} { continue }
+        select cell $instance
+        set dx [grid [expr {$center($k) - $xc}]]
+        if {$dx >= 0} { move e $dx } else { move w [expr {-$dx}] }
         move n $rise
+        set side [expr {$center($k) > 0.001 ? -1 : 1}]
+        lappend placed [list $instance $type [expr {$xc + $dx}] [expr {$yc + $rise}] \
+            $finger_width $length $fingers {*}$terminals $side]
     }
     select clear
     set ybase [expr {$ybase + $rise}]
     set row_bottom [expr {$row_bottom + $rise}]
-    set row_left $shift
-    set row_right [expr {$shift + $row_width}]
-    set row_span($row_index) [list $ytop 0.0 [expr {max(-$row_left, $row_right) + 0.5}]]
+    set half_row [expr {$row_width / 2.0}]
+    set row_span($row_index) [list $ytop 0.0 [expr {$half_row + 0.5}]]
 
     # wells of one row merged into one
     if {$supply eq "vdd"} {
-        rect nwell [expr {$row_left - 0.5}] $row_bottom [expr {$row_right + 0.5}] $ytop
+        rect nwell [expr {-$half_row - 0.5}] $row_bottom [expr {$half_row + 0.5}] $ytop
     }
 
     # straps, ring taps and the supply rail on the ring bottoms
     set stubs {}
     foreach device_row $placed {
-        lassign $device_row instance type xc yc finger_width length fingers drain gate source
-        set xc [expr {$xc + $shift}]
-        set yc [expr {$yc + $rise}]
-        lappend stubs {*}[strap $type $xc $yc $finger_width $length $fingers $drain $gate $source]
+        lassign $device_row instance type xc yc finger_width length fingers drain gate source side
+        lappend stubs {*}[strap $type $xc $yc $finger_width $length $fingers $drain $gate $source $side]
         via 1 $xc $ybase
     }
 
-    # tracks of the nets with the most drops nearest the row, the supply rail first
+    # stubs on the right are counted for the mirror net of the left half
     set counts [dict create]
     foreach stub $stubs {
-        if {[lindex $stub 0] ne $supply} { dict incr counts [lindex $stub 0] }
+        lassign $stub net sx
+        if {abs($sx) < 0.001 && ![shared $net]} { error "net $net of a pair has a stub on the axis" }
+        set left_net [expr {$sx > 0.001 ? [mirror $net] : $net}]
+        if {$left_net ne $supply} { dict incr counts $left_net }
     }
+
+    # tracks of the nets with the most drops nearest the row, the supply rail first
     set channel_nets [list $supply]
-    foreach net [lsort -decreasing -integer -index 1 [lmap {net count} $counts {list $net $count}]] {
-        lappend channel_nets [lindex $net 0]
+    set ordered [lsort -index 0 [lmap {net number} $counts {list $net $number}]]
+    foreach entry [lsort -decreasing -integer -index 1 $ordered] {
+        lappend channel_nets [lindex $entry 0]
     }
     set track_y($row_index,$supply) $ybase
-    set track_low($row_index,$supply) [expr {$row_left - 0.5}]
-    set track_high($row_index,$supply) [expr {$row_right + 0.5}]
+    set reach_x($row_index,$supply) [list [expr {-$half_row - 0.5}]]
     foreach net [lrange $channel_nets 1 end] {
         set track_y($row_index,$net) [expr {$ybase - 0.2 - $track_pitch * [lsearch -exact $channel_nets $net]}]
-        set track_low($row_index,$net) 1e9
-        set track_high($row_index,$net) -1e9
+        set reach_x($row_index,$net) {}
     }
+
+    # drops, and the extent of each track on the left, where a mirrored stub counts as well
     foreach stub $stubs {
         lassign $stub net sx sy
-        set track_low($row_index,$net) [expr {min($track_low($row_index,$net), $sx)}]
-        set track_high($row_index,$net) [expr {max($track_high($row_index,$net), $sx)}]
-        set ty $track_y($row_index,$net)
+        set left_net [expr {$sx > 0.001 ? [mirror $net] : $net}]
+        set ty $track_y($row_index,$left_net)
         via 2 $sx $sy
         vwire m3 $sx $sy $ty $drop_width
         via 2 $sx $ty
+        lappend reach_x($row_index,$left_net) [expr {-abs($sx)}]
+        if {$sx < 0.001} { set on_track($row_index,left,$net) 1 }
+        if {$sx > -0.001} { set on_track($row_index,right,$net) 1 }
     }
     set channel($row_index) $channel_nets
     set ytop [expr {$ybase - 0.2 - $track_pitch * [llength $channel_nets] - 1.0}]
+    if {[info exists strip($row_index)]} {
+        lappend shields $ytop
+        foreach net $strip($row_index) {
+            set bridge_at($net) [expr {$ytop - $bridge_pitch}]
+            set ytop [expr {$ytop - 2 * $bridge_pitch}]
+            lappend shields $ytop
+        }
+        set ytop [expr {$ytop - 1.0}]
+    }
     lset row_span($row_index) 1 $ytop
 }
 set row_count $row_index
 
+# Where each net lies: rows and sides, the capacitors' sides, and the ports
+foreach {name width length top bottom side row} $capacitors {
+    foreach net [list $top $bottom] {
+        lappend places($net) "cap $side"
+    }
+}
+foreach net $ports { lappend places($net) port }
+for {set row_index 1} {$row_index <= $row_count} {incr row_index} {
+    foreach net $channel($row_index) {
+        if {[shared $net]} {
+            lappend places($net) "$row_index left" "$row_index right"
+        } else {
+            lappend places($net) "$row_index left"
+            lappend places([mirror $net]) "$row_index right"
+        }
+    }
+}
+
+# A net that lies in one place only needs no trunk. Any other has one on each side it reaches.
+foreach net [array names places] {
+    set spots [lsort -unique $places($net)]
+    set rows_reached [lsort -unique [lmap spot $spots {lindex $spot 0}]]
+    if {[llength $rows_reached] < 2 && [lsearch -glob $spots cap*] < 0 && [lsearch $spots port] < 0} {
+        continue
+    }
+    foreach side {left right} {
+        if {[lsearch -glob $spots "* $side"] >= 0} {
+            set trunk($side,$net) 1
+            set trunk_low($side,$net) 1e9
+            set trunk_high($side,$net) -1e9
+        }
+    }
+}
+set needed [lsort [lmap name [array names trunk left,*] {string range $name 5 end}]]
+if {$needed ne [lsort $trunks]} {
+    error "left trunks needed: $needed"
+}
+foreach net $trunks {
+    set bridged($net) [expr {![shared $net] && [info exists trunk(right,$net)]}]
+}
+
+# Every track piece must reach a stub of its own net or its trunk
+for {set row_index 1} {$row_index <= $row_count} {incr row_index} {
+    foreach net [lrange $channel($row_index) 1 end] {
+        if {[shared $net]} { continue }
+        foreach side {left right} piece [list $net [mirror $net]] {
+            if {![info exists on_track($row_index,$side,$piece)] && ![info exists trunk($side,$piece)]} {
+                error "net $piece floats on the $side of row $row_index"
+            }
+        }
+    }
+}
+
+proc reach {side net y} {
+    global trunk_low trunk_high
+    set trunk_low($side,$net) [expr {min($trunk_low($side,$net), $y)}]
+    set trunk_high($side,$net) [expr {max($trunk_high($side,$net), $y)}]
+}
+
 # Capacitors in a column on each side, drawn at x = 0 and moved out once the trunks are placed.
 # Those on the left are mirrored, so that on both sides the bottom plate's contact strip faces
 # away from the trunks.
-foreach net [concat $trunks(left) $trunks(right)] {
-    if {[info exists trunk_low($net)]} { error "net $net has two trunks" }
-    set trunk_low($net) 1e9
-    set trunk_high($net) -1e9
-}
-proc reach {net y} {
-    global trunk_low trunk_high
-    set trunk_low($net) [expr {min($trunk_low($net), $y)}]
-    set trunk_high($net) [expr {max($trunk_high($net), $y)}]
-}
 set cap_top(left) 0.0
 set cap_top(right) 0.0
 foreach {name width length top bottom side row} $capacitors {
@@ -395,13 +552,19 @@ foreach {name width length top bottom side row} $capacitors {
     set center_y [expr {($y1 + $y2) / 2.0}]
     set over_y [expr {$center_y + $length / 2.0 + 1.5}]
     set cap_place($name) [list $x1 $x2 $y1 $center_y $over_y]
-    reach $top $center_y
-    reach $bottom $over_y
+    reach $side $top $center_y
+    reach $side $bottom $over_y
 }
 for {set row_index 1} {$row_index <= $row_count} {incr row_index} {
     foreach net $channel($row_index) {
-        if {[info exists trunk_low($net)]} { reach $net $track_y($row_index,$net) }
+        foreach side {left right} piece [list $net [mirror $net]] {
+            if {[info exists trunk($side,$piece)]} { reach $side $piece $track_y($row_index,$net) }
+        }
     }
+}
+foreach side {left right} {
+    foreach net [array names bridge_at] { reach $side $net $bridge_at($net) }
+    foreach y $shields { reach $side vss $y }
 }
 
 # Trunk places. Each trunk goes as close to the rows beside it as the trunks already placed
@@ -415,29 +578,27 @@ proc clearance {low high} {
     }
     return $distance
 }
-foreach side {left right} direction {-1 1} {
-    set beside {}
-    foreach net $trunks($side) {
-        if {$trunk_high($net) < $trunk_low($net)} { error "trunk $net reaches nothing" }
-        set low [expr {$trunk_low($net) - 1.0}]
-        set high [expr {$trunk_high($net) + 2.0}]
-        set distance [expr {[clearance $low $high] + 2.0}]
-        set moved 1
-        while {$moved} {
-            set moved 0
-            foreach other $beside {
-                lassign $other other_distance other_low other_high
-                if {$other_low < $high && $other_high > $low
-                        && abs($distance - $other_distance) < $trunk_pitch - 0.001} {
-                    set distance [expr {$other_distance + $trunk_pitch}]
-                    set moved 1
-                }
+set beside {}
+foreach net $trunks {
+    if {$trunk_high(left,$net) < $trunk_low(left,$net)} { error "trunk $net reaches nothing" }
+    set low [expr {$trunk_low(left,$net) - 1.0}]
+    set high [expr {$trunk_high(left,$net) + 2.0}]
+    set distance [expr {[clearance $low $high] + 2.0}]
+    set moved 1
+    while {$moved} {
+        set moved 0
+        foreach other $beside {
+            lassign $other other_distance other_low other_high
+            if {$other_low < $high && $other_high > $low
+                    && abs($distance - $other_distance) < $trunk_pitch - 0.001} {
+                set distance [expr {$other_distance + $trunk_pitch}]
+                set moved 1
             }
         }
-        lappend beside [list $distance $low $high]
-        set trunk_x($net) [expr {$direction * $distance}]
     }
-    set side_trunks($side) $beside
+    lappend beside [list $distance $low $high]
+    set trunk_x(left,$net) [expr {-$distance}]
+    set trunk_x(right,[mirror $net]) $distance
 }
 
 # Capacitors moved out past the rows and trunks at their height, then wired: the top plate
@@ -448,7 +609,7 @@ foreach {name width length top bottom side row} $capacitors {
     set low [expr {$y1 - 1.0}]
     set high [expr {$over_y + 1.0}]
     set distance [expr {[clearance $low $high] + 3.0}]
-    foreach other $side_trunks($side) {
+    foreach other $beside {
         lassign $other other_distance other_low other_high
         if {$other_low < $high && $other_high > $low} {
             set distance [expr {max($distance, $other_distance + 3.0)}]
@@ -461,50 +622,72 @@ foreach {name width length top bottom side row} $capacitors {
     set center_x [expr {($x1 + $x2) / 2.0 + $dx}]
 
     set plate_x [expr {$center_x - $direction * 0.73}]
-    hwire m4 $plate_x $trunk_x($top) $center_y 0.6
+    hwire m4 $plate_x $trunk_x($side,$top) $center_y 0.6
     set strip_x [expr {$center_x + $direction * ($width / 2.0 + 0.67)}]
     vwire m4 $strip_x [expr {$center_y + $length / 2.0 - 0.2}] $over_y 0.48
-    hwire m4 $strip_x $trunk_x($bottom) $over_y 0.6
-    via 3 $trunk_x($top) $center_y
-    via 3 $trunk_x($bottom) $over_y
+    hwire m4 $strip_x $trunk_x($side,$bottom) $over_y 0.6
+    via 3 $trunk_x($side,$top) $center_y
+    via 3 $trunk_x($side,$bottom) $over_y
 }
 
-# Channel tracks, out to their trunks
+# Channel tracks out to their trunks. A shared net's track spans the row symmetrically and
+# joins its two trunks. A net of a pair has its piece on the left and its mirror net the
+# mirrored piece on the right, on the same track.
 for {set row_index 1} {$row_index <= $row_count} {incr row_index} {
-    set single {}
+    set supply [lindex $channel($row_index) 0]
     foreach net $channel($row_index) {
         set ty $track_y($row_index,$net)
-        set low $track_low($row_index,$net)
-        set high $track_high($row_index,$net)
-        if {[info exists trunk_x($net)]} {
-            set low [expr {min($low, $trunk_x($net))}]
-            set high [expr {max($high, $trunk_x($net))}]
-            via 2 $trunk_x($net) $ty
-        } else {
-            lappend single $net
+        set wire [expr {$net eq $supply ? 0.32 : $track_width}]
+        set low [tcl::mathfunc::min {*}$reach_x($row_index,$net)]
+        set high [tcl::mathfunc::max {*}$reach_x($row_index,$net)]
+        if {[info exists trunk(left,$net)]} {
+            set low [expr {min($low, $trunk_x(left,$net))}]
+            via 2 $trunk_x(left,$net) $ty
         }
-        hwire m2 $low $high $ty [expr {$net eq [lindex $channel($row_index) 0] ? 0.32 : $track_width}]
-    }
-    foreach net $single {
-        for {set other 1} {$other <= $row_count} {incr other} {
-            if {$other != $row_index && [lsearch -exact $channel($other) $net] >= 0} {
-                error "net $net leaves row $row_index and has no trunk"
-            }
+        if {[info exists trunk(right,[mirror $net])]} {
+            via 2 $trunk_x(right,[mirror $net]) $ty
+        }
+        if {[shared $net]} {
+            hwire m2 $low [expr {-$low}] $ty $wire
+        } else {
+            if {$high > -0.35} { error "net $net crosses the axis in row $row_index" }
+            hwire m2 $low $high $ty $wire
+            hwire m2 [expr {-$high}] [expr {-$low}] $ty $wire
         }
     }
 }
 
-# Trunks, with the port labels at their top ends
-foreach net [concat $trunks(left) $trunks(right)] {
-    set top [expr {$trunk_high($net) + 1.0}]
-    vwire m3 $trunk_x($net) $trunk_low($net) $top $trunk_width
+# Bridges and their shields
+foreach net [array names bridge_at] {
+    if {!$bridged($net)} { error "net $net has a bridge but not two trunks" }
+    hwire m4 $trunk_x(left,$net) $trunk_x(right,$net) $bridge_at($net) $bridge_width
+    via 3 $trunk_x(left,$net) $bridge_at($net)
+    via 3 $trunk_x(right,$net) $bridge_at($net)
+}
+foreach y $shields {
+    hwire m4 $trunk_x(left,vss) $trunk_x(right,vss) $y $bridge_width
+    via 3 $trunk_x(left,vss) $y
+    via 3 $trunk_x(right,vss) $y
+}
+
+# Trunks, with the port labels at the top of the left one, or of the right one for a net
+# of the right half
+foreach name [array names trunk] {
+    lassign [split $name ,] side net
+    set trunk_top($side,$net) [expr {$trunk_high($side,$net) + 1.0}]
+    vwire m3 $trunk_x($side,$net) $trunk_low($side,$net) $trunk_top($side,$net) $trunk_width
 }
 foreach {cut x y half} [join $cuts] { square $cut $x $y $half }
 set port_index 0
 foreach net $ports {
-    set top [expr {$trunk_high($net) + 1.0}]
-    box values [grid [expr {$trunk_x($net) - 0.2}]] [grid [expr {$top - 0.4}]] \
-        [grid [expr {$trunk_x($net) + 0.2}]] [grid [expr {$top + 0.2}]]
+    set side left
+    if {![info exists trunk(left,$net)]} { set side right }
+    if {[info exists trunk(right,$net)] && [lsearch -exact $pairs $net] % 2 == 1 && ![shared $net]} {
+        set side right
+    }
+    set top $trunk_top($side,$net)
+    box values [grid [expr {$trunk_x($side,$net) - 0.2}]] [grid [expr {$top - 0.4}]] \
+        [grid [expr {$trunk_x($side,$net) + 0.2}]] [grid [expr {$top + 0.2}]]
     label $net c metal3
     port make [incr port_index]
 }
