@@ -144,9 +144,10 @@ set rows {
 
 # Vertical trunks of the left side, listed from the rows outward. The right side holds the
 # mirror net of each at the same distance, so a shared net has a trunk on both sides. A net of
-# a pair that reaches both halves (the common-centroid rows, the sense subtractor) has both of
-# its trunks joined by a bridge below its lowest row. The two trunks of such a pair are kept apart by
-# a quiet shared net, because their own coupling counts twice for a differential signal.
+# a pair that reaches both halves (the common-centroid rows, the sense subtractor) has both
+# its trunks, joined by a bridge below its lowest row. The two nets of such a pair are kept
+# apart by a quiet shared trunk, because their own coupling counts twice for a differential
+# signal.
 set trunks {
     v1p tail v1n outp zcp inp vcm inn senp sena mira pre_b mirb difa pre difb crpo crpc ctrl
     phe phe_b pho pho_b ib pfix qb v1ref ncas pcm rzs rzg vss vdd
