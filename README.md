@@ -108,23 +108,34 @@ sequencer's testbench, and crossed_input_pair by the OTA's LVS. The datasheet is
 
 `layout/ota.tcl` draws the whole OTA in Magic from the kit's device generators, in rows of devices with a routing
 channel under each row and metal3 trunks at the sides. The input pair is common-centroid with dummies
-(dummy A B B A dummy), and so is the tail with the boost devices that join it (dummy A B A B T B A B A dummy), the
-two halves are mirrored side by side, and guard rings keep the clocked CMFB and preset switches apart from the pair.
+(dummy A B B A dummy), and so is the tail with the boost devices that join it (dummy A B A B T B A B A dummy), and
+guard rings keep the clocked CMFB and preset switches apart from the pair.
+
+The block is drawn as a mirror image about its vertical axis, with the outp half on the left. Each row sits in
+slots that are symmetric about the axis, and the devices of the right half are strapped as mirror images. A net
+of a pair (inp and inn, v1n and v1p, outp and outn, and so on) has the same channel track and the same trunk
+position as its partner on the other side, so both see the same neighbours. A net shared by the halves (ctrl, rzg,
+ib, vcm, the clocks, the supplies) has a trunk on each side and spans each channel symmetrically. Four pairs reach
+both halves, in the common-centroid rows and the sense subtractor (inp/inn, v1n/v1p, difa/difb, mira/mirb). Each
+of their nets then has a trunk on both sides, joined by a metal4 bridge under its lowest row, between vss shields.
 
 ![OTA layout](doc/ota_layout.png)
 
-`signoff run signoff/ota.toml` (commit 6395f59) ends in SIGNOFF PASS:
+`signoff run signoff/ota.toml` on the mirrored layout (commit 9dd4ef3) ends in SIGNOFF PASS:
 
 | Check | Result |
 |---|---|
 | DRC, KLayout and Magic | no violation |
 | LVS, Magic and netgen | 96 devices and 16 ports match |
-| ota_gain on the extracted netlist, both modes | 70.13 dB at worst (ss_hot, speed 1) against at least 66 dB, margin 4.13 dB |
-| area, wiring | 28579 um2, 1449 fF of extracted wiring capacitance |
+| ota_gain on the extracted netlist, both modes | 70.16 dB at worst (ss_hot, speed 1) against at least 66 dB, margin 4.16 dB |
+| area, wiring | 32135 um2, 1899 fF of extracted wiring capacitance |
 | planted fault crossed_input_pair | caught by LVS |
 
-The same run on commit c8c1425, where the schematic was redrawn with wires and an unchanged netlist, gives the
-same figures.
+The floorplan before it (commit 6395f59) gave 70.13 dB, 28579 um2 and 1449 fF, with the halves wired unequally.
+The mirrored layout matches the couplings of the two halves, but its extra wiring slows the MDAC. With it,
+`signoff sim signoff/timvra.toml mdac_settle` (fast mode, extracted OTA) reads mdac_settling 0.178% at tt and
+0.198% at ff_cold, against 0.0775% at tt before, so the mdac_settling row is missed. The design notes give the
+couplings and the figures of both layouts.
 
 The OTA bench of this configuration feeds the ib pin from the bench's own current source (20 uA fast, 5 uA slow)
 in place of the bias mirror, which is not drawn. The first floorplan extracted 1671 fF, and with it in the

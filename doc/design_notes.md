@@ -192,6 +192,57 @@ at tt mdac_kept reads 0.134% with the extracted OTA, as on the schematic, and md
 follows v1ref more than the total wiring. Two intermediate layouts with 1470 fF and 1432 fF but about 62 fF on
 v1ref read 0.221% and 0.279%, so v1ref is the net to check first whenever the OTA is redrawn.
 
+**Unequal wiring of the two halves.** The floorplan above placed the halves side by side but routed them
+unequally. Each shared net had one trunk, on one side, so the top plate of Csn crossed the whole block on metal4
+to reach ctrl beside outp. The channel tracks were stacked by drop count, and the straps of the right half were not
+mirrored. The extracted netlist (commit 41d05f6) coupled outp to ctrl with 17.0 fF and outn with 5.9 fF, and rzg to
+inp with 1.97 fF and to inn with 0.95 fF. Such an offset between the halves brings out the circuit's slow settling
+component, and mdac_settle at tt read 0.0775% on the extracted OTA.
+
+The layout is now drawn as a mirror image about the block's axis. Rows sit in symmetric slots, the right half's
+straps are mirrored, a net and its partner share a channel track and sit at mirrored trunk positions, and every
+shared net has a trunk on each side. The input pair and tail keep their common-centroid rows, which map each device
+onto itself rather than onto its partner, so inp/inn, v1n/v1p and difa/difb reach both halves, as mira/mirb do
+through the subtractor. Those nets get a trunk on both sides, joined by a metal4 bridge between vss shields under
+their lowest row. Bridges over the top of the block were tried first. They took inp to 72 fF and gave 29 fF
+between inp and inn, because the long trunks of a pair ran side by side. Bridges under the lowest row, with a quiet
+shared trunk between the two of a pair, brought inp down to 34 fF.
+
+The couplings below come from `signoff extract signoff/ota.toml ota` (extracted wiring only).
+
+| Coupling | Before (41d05f6) | Now |
+|---|---|---|
+| outp, outn to ctrl | 16.99, 5.94 fF | 5.95, 5.96 fF |
+| rzg to inp, inn | 1.97, 0.95 fF | 2.81, 3.04 fF |
+| difa to inp, difb to inn | 0.25, 0.40 fF | 0.01, 0.01 fF |
+| difa to inn, difb to inp | 0.00, 0.00 fF | 1.07, 1.07 fF |
+| inp, inn total | 12.4, 11.5 fF | 33.9, 33.9 fF |
+| v1n, v1p total | 53.4, 53.7 fF | 75.7, 76.1 fF |
+| outp, outn total | 108.8, 109.6 fF | 106.4, 106.4 fF |
+| difa, difb total | 96.0, 94.8 fF | 143.8, 144.3 fF |
+| all wiring | 1449 fF | 1899 fF |
+
+Of the couplings above 0.05 fF, seven still differ between the halves by more than 10% or 0.1 fF. The largest is
+v1n to inn against v1p to inp (0.13 and 0.58 fF), because the common-centroid row does not map v1n onto v1p. The
+other six differ by 0.21 fF at most (mira and mirb to rzs, 1.43 and 1.64 fF).
+
+The halves now match, but the extracted OTA settles more slowly. `signoff sim signoff/timvra.toml mdac_settle`
+(fast mode, extracted OTA) gives:
+
+| Figure | Before, tt (41d05f6) | Now, tt (9dd4ef3) | Now, ff_cold (9dd4ef3) | Limit |
+|---|---|---|---|---|
+| mdac_settling | 0.0775% | 0.178% | 0.198% | at most 0.1% |
+| mdac_kept | 0.127% | 0.173% | 0.175% | at most 0.2% |
+| cm_excursion | 21.8 mV | 7.1 mV | 5.3 mV | at most 50 mV |
+
+The common mode now moves a third as far, as expected of equal halves. The residue no longer overshoots and
+drifts back. It is still rising at 80 ns, by 0.8 mV in both polarities and 0.35 mV for d = 0, so the loss is
+not an offset between the halves. The wiring grew from 1449 to 1899 fF, mostly on the nets that reach both halves
+(difa and difb 96 to 144 fF, v1n and v1p 53 to 76 fF, inp and inn 12 to 34 fF), through their second trunk, their
+bridge and its shields. The boost nodes difa and difb set the slow return of the boost, so their extra 48 fF is
+the first suspect, but no run has separated it from the others yet. Until the settling is back under 0.1% at
+every corner, this layout misses the mdac_settling row at ff_cold.
+
 **Tail current probes had no devices to read.** ota_loop, tail_boost and startup read the tail current through
 `@m` probes on xmtail, xmtba and xmtbb, which the extracted netlist does not have, because Magic renumbers its
 devices, and ngspice stopped. The tail_boost and startup benches now run through timvra/tail_bench.py, which finds
