@@ -132,7 +132,7 @@ of their nets then has a trunk on both sides, joined by a metal4 bridge under it
 | planted fault crossed_input_pair | caught by LVS |
 
 The floorplan before it (commit 6395f59) gave 70.13 dB, 28579 um2 and 1449 fF, with the halves wired unequally.
-The mirrored layout matches the couplings of the two halves, but its extra wiring slows the MDAC. With it,
+The mirrored layout matches the couplings of the two halves, but the MDAC settles more slowly with it.
 `signoff sim signoff/timvra.toml mdac_settle` (fast mode, extracted OTA) reads mdac_settling 0.178% at tt and
 0.198% at ff_cold, against 0.0775% at tt before, so the mdac_settling row is missed. The design notes give the
 couplings and the figures of both layouts.
