@@ -239,9 +239,10 @@ The common mode now moves a third as far, as expected of equal halves. The resid
 drifts back. It is still rising at 80 ns, by 0.8 mV in both polarities and 0.35 mV for d = 0, so the loss is
 not an offset between the halves. The wiring grew from 1449 to 1899 fF, mostly on the nets that reach both halves
 (difa and difb 96 to 144 fF, v1n and v1p 53 to 76 fF, inp and inn 12 to 34 fF), through their second trunk, their
-bridge and its shields. The boost nodes difa and difb set the slow return of the boost, so their extra 48 fF is
-the first suspect, but no run has separated it from the others yet. Until the settling is back under 0.1% at
-every corner, this layout misses the mdac_settling row at ff_cold.
+bridge and its shields. The boost nodes difa and difb set the slow return of the boost, so their extra 48 fF was
+the first suspect. A variant with their bridge under the tail row instead, 8 fF lighter on each, read 0.180% at
+tt, so that capacitance alone does not explain the loss (its cm_excursion read 21.0 mV). The cause is not known
+yet. Until the settling is back under 0.1% at every corner, this layout misses the mdac_settling row at ff_cold.
 
 **Tail current probes had no devices to read.** ota_loop, tail_boost and startup read the tail current through
 `@m` probes on xmtail, xmtba and xmtbb, which the extracted netlist does not have, because Magic renumbers its
