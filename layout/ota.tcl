@@ -143,14 +143,12 @@ set rows {
 }
 
 # Vertical trunks of the left side, listed from the rows outward. The right side holds the
-# mirror net of each at the same distance, so a shared net has a trunk on both sides. A net of
-# a pair that reaches both halves (the common-centroid rows, the sense subtractor) has both
-# its trunks, joined by a bridge below its lowest row. The two nets of such a pair are kept
-# apart by a quiet shared trunk, because their own coupling counts twice for a differential
-# signal.
+# mirror net of each at the same distance, so a shared net has a trunk on both sides and a net
+# of a pair has one, on its own half. The vss trunk is kept between pre and ctrl, because the
+# preset edge coupled into ctrl shifts the output common mode.
 set trunks {
-    v1p tail v1n outp zcp inp vcm inn senp sena mira pre_b mirb difa pre difb crpo crpc ctrl
-    phe phe_b pho pho_b ib pfix qb v1ref ncas pcm rzs rzg vss vdd
+    tail v1n outp zcp vcm sena mira pre_b difa pre vss crpo crpc ctrl ib pfix qb v1ref ncas pcm
+    rzs rzg vdd
 }
 
 array set generator {
@@ -168,14 +166,12 @@ set contact_to_gate 0.145
 set device_gap 1.0
 set track_pitch 0.8
 set trunk_pitch 1.0
-set bridge_pitch 1.0
 
 # Channel tracks and drops are drawn narrow, since no signal current is above a few hundred uA.
 # Trunks stay as wide as their via pads, which would otherwise leave notches under 0.3 um.
 set track_width 0.2
 set drop_width 0.3
 set trunk_width 0.4
-set bridge_width 0.4
 
 proc grid {value} { return [expr {round($value * 200.0) / 200.0}] }
 
@@ -305,9 +301,10 @@ foreach {left right} $pairs {
     set partner($right) $left
 }
 
-# Pairs whose nets reach both halves, found from the slots alone. Their bridges go under the
-# channel of the lowest row that they reach, each between two vss shields, so that both nets
-# of a pair see the same neighbours and not each other.
+# Pairs whose nets reach both halves of a row (the common-centroid rows, the sense subtractor).
+# There each net of the pair gets a track of its own across the whole row, next to the devices,
+# and joins its trunk on its own half only. The two tracks span the same width, so both nets
+# keep equal lengths, and no net needs a second trunk or a bridge.
 set row_index 0
 foreach {supply entries} $rows {
     incr row_index
@@ -318,17 +315,29 @@ foreach {supply entries} $rows {
         lassign $device($entry) type width length fingers drain gate source
         set half [expr {$k < $count - 1 - $k ? "left" : "right"}]
         foreach net [list $drain $gate $source] {
-            set seen($net,$half) 1
-            set lowest($net) $row_index
+            set seen($row_index,$net,$half) 1
         }
     }
 }
+set row_count $row_index
 foreach {left right} $pairs {
-    if {[info exists seen($left,right)] || [info exists seen($right,left)]} {
-        lappend strip([expr {max($lowest($left), $lowest($right))}]) $left $right
+    set home($left) left
+    set home($right) right
+    for {set row_index 1} {$row_index <= $row_count} {incr row_index} {
+        if {[info exists seen($row_index,$left,right)] || [info exists seen($row_index,$right,left)]} {
+            lappend crossing($row_index) $left $right
+            set crosses($row_index,$left) 1
+            set crosses($row_index,$right) 1
+        }
     }
 }
-set shields {}
+
+# Track of a stub: a right-half stub counts for the mirror net, except on a crossing track
+proc track_net {row_index net sx} {
+    global crosses
+    if {[info exists crosses($row_index,$net)] || $sx < 0.001} { return $net }
+    return [mirror $net]
+}
 
 # Rows and their channels. Each net of the left half gets a track in the channel, and its
 # mirror net uses the same track on the right half, so the two are drawn as mirror images.
@@ -433,12 +442,28 @@ foreach {supply entries} $rows {
     foreach stub $stubs {
         lassign $stub net sx
         if {abs($sx) < 0.001 && ![shared $net]} { error "net $net of a pair has a stub on the axis" }
-        set left_net [expr {$sx > 0.001 ? [mirror $net] : $net}]
-        if {$left_net ne $supply} { dict incr counts $left_net }
+        set left_net [track_net $row_index $net $sx]
+        if {$left_net ne $supply && ![info exists crosses($row_index,$left_net)]} {
+            dict incr counts $left_net
+        }
     }
 
-    # tracks of the nets with the most drops nearest the row, the supply rail first
+    # The supply rail, the crossing tracks, a vss shield, then the nets with the most drops.
+    # Crossing tracks go in mirror order (inp v1n v1p inn), so that the last one sees the shield
+    # as the first sees the rail. They are a free track apart, because every fF on the summing
+    # nodes costs settling.
     set channel_nets [list $supply]
+    if {[info exists crossing($row_index)]} {
+        set block {}
+        foreach {left right} $crossing($row_index) {
+            set block [linsert $block [expr {[llength $block] / 2}] $left $right]
+        }
+        foreach net $block {
+            if {$net ne [lindex $block 0]} { lappend channel_nets gap:[llength $channel_nets] }
+            lappend channel_nets $net
+        }
+        lappend channel_nets shield:[llength $channel_nets]
+    }
     set ordered [lsort -index 0 [lmap {net number} $counts {list $net $number}]]
     foreach entry [lsort -decreasing -integer -index 1 $ordered] {
         lappend channel_nets [lindex $entry 0]
@@ -453,29 +478,23 @@ foreach {supply entries} $rows {
     # drops, and the extent of each track on the left, where a mirrored stub counts as well
     foreach stub $stubs {
         lassign $stub net sx sy
-        set left_net [expr {$sx > 0.001 ? [mirror $net] : $net}]
+        set left_net [track_net $row_index $net $sx]
         set ty $track_y($row_index,$left_net)
         via 2 $sx $sy
         vwire m3 $sx $sy $ty $drop_width
         via 2 $sx $ty
+        if {[info exists crosses($row_index,$net)]} {
+            lappend reach_x($row_index,$net) $sx
+            continue
+        }
         lappend reach_x($row_index,$left_net) [expr {-abs($sx)}]
         if {$sx < 0.001} { set on_track($row_index,left,$net) 1 }
         if {$sx > -0.001} { set on_track($row_index,right,$net) 1 }
     }
     set channel($row_index) $channel_nets
     set ytop [expr {$ybase - 0.2 - $track_pitch * [llength $channel_nets] - 1.0}]
-    if {[info exists strip($row_index)]} {
-        lappend shields $ytop
-        foreach net $strip($row_index) {
-            set bridge_at($net) [expr {$ytop - $bridge_pitch}]
-            set ytop [expr {$ytop - 2 * $bridge_pitch}]
-            lappend shields $ytop
-        }
-        set ytop [expr {$ytop - 1.0}]
-    }
     lset row_span($row_index) 1 $ytop
 }
-set row_count $row_index
 
 # Where each net lies: rows and sides, the capacitors' sides, and the ports
 foreach {name width length top bottom side row} $capacitors {
@@ -486,7 +505,10 @@ foreach {name width length top bottom side row} $capacitors {
 foreach net $ports { lappend places($net) port }
 for {set row_index 1} {$row_index <= $row_count} {incr row_index} {
     foreach net $channel($row_index) {
-        if {[shared $net]} {
+        if {[string match shield:* $net] || [string match gap:* $net]} { continue }
+        if {[info exists crosses($row_index,$net)]} {
+            lappend places($net) "$row_index $home($net)"
+        } elseif {[shared $net]} {
             lappend places($net) "$row_index left" "$row_index right"
         } else {
             lappend places($net) "$row_index left"
@@ -495,11 +517,12 @@ for {set row_index 1} {$row_index <= $row_count} {incr row_index} {
     }
 }
 
-# A net that lies in one place only needs no trunk. Any other has one on each side it reaches.
+# A net that lies in one row only needs no trunk, and a port there is labelled on its track.
+# Any other net has a trunk on each side it reaches.
 foreach net [array names places] {
     set spots [lsort -unique $places($net)]
     set rows_reached [lsort -unique [lmap spot $spots {lindex $spot 0}]]
-    if {[llength $rows_reached] < 2 && [lsearch -glob $spots cap*] < 0 && [lsearch $spots port] < 0} {
+    if {[llength [lsearch -all -inline -not $rows_reached port]] < 2 && [lsearch -glob $spots cap*] < 0} {
         continue
     }
     foreach side {left right} {
@@ -514,14 +537,11 @@ set needed [lsort [lmap name [array names trunk left,*] {string range $name 5 en
 if {$needed ne [lsort $trunks]} {
     error "left trunks needed: $needed"
 }
-foreach net $trunks {
-    set bridged($net) [expr {![shared $net] && [info exists trunk(right,$net)]}]
-}
 
 # Every track piece must reach a stub of its own net or its trunk
 for {set row_index 1} {$row_index <= $row_count} {incr row_index} {
     foreach net [lrange $channel($row_index) 1 end] {
-        if {[shared $net]} { continue }
+        if {[shared $net] || [info exists crosses($row_index,$net)]} { continue }
         foreach side {left right} piece [list $net [mirror $net]] {
             if {![info exists on_track($row_index,$side,$piece)] && ![info exists trunk($side,$piece)]} {
                 error "net $piece floats on the $side of row $row_index"
@@ -558,14 +578,20 @@ foreach {name width length top bottom side row} $capacitors {
 }
 for {set row_index 1} {$row_index <= $row_count} {incr row_index} {
     foreach net $channel($row_index) {
-        foreach side {left right} piece [list $net [mirror $net]] {
-            if {[info exists trunk($side,$piece)]} { reach $side $piece $track_y($row_index,$net) }
+        set ty $track_y($row_index,$net)
+        if {[string match shield:* $net]} {
+            reach left vss $ty
+            reach right vss $ty
+        } elseif {[string match gap:* $net]} {
+            continue
+        } elseif {[info exists crosses($row_index,$net)]} {
+            if {[info exists trunk($home($net),$net)]} { reach $home($net) $net $ty }
+        } else {
+            foreach side {left right} piece [list $net [mirror $net]] {
+                if {[info exists trunk($side,$piece)]} { reach $side $piece $ty }
+            }
         }
     }
-}
-foreach side {left right} {
-    foreach net [array names bridge_at] { reach $side $net $bridge_at($net) }
-    foreach y $shields { reach $side vss $y }
 }
 
 # Trunk places. Each trunk goes as close to the rows beside it as the trunks already placed
@@ -638,6 +664,28 @@ for {set row_index 1} {$row_index <= $row_count} {incr row_index} {
     set supply [lindex $channel($row_index) 0]
     foreach net $channel($row_index) {
         set ty $track_y($row_index,$net)
+        if {[string match gap:* $net]} { continue }
+        if {[string match shield:* $net]} {
+            hwire m2 $trunk_x(left,vss) $trunk_x(right,vss) $ty 0.32
+            via 2 $trunk_x(left,vss) $ty
+            via 2 $trunk_x(right,vss) $ty
+            continue
+        }
+        if {[info exists crosses($row_index,$net)]} {
+            set ends $reach_x($row_index,$net)
+
+            # the span of both nets of the pair, so that the two tracks stay equally long
+            foreach x $reach_x($row_index,[mirror $net]) { lappend ends [expr {-$x}] }
+            if {[info exists trunk($home($net),$net)]} {
+                lappend ends $trunk_x($home($net),$net)
+                via 2 $trunk_x($home($net),$net) $ty
+            }
+            set low [tcl::mathfunc::min {*}$ends]
+            set high [tcl::mathfunc::max {*}$ends]
+            hwire m2 $low $high $ty $track_width
+            set track_end($net) [list [expr {$home($net) eq "left" ? $low : $high}] $ty]
+            continue
+        }
         set wire [expr {$net eq $supply ? 0.32 : $track_width}]
         set low [tcl::mathfunc::min {*}$reach_x($row_index,$net)]
         set high [tcl::mathfunc::max {*}$reach_x($row_index,$net)]
@@ -648,6 +696,8 @@ for {set row_index 1} {$row_index <= $row_count} {incr row_index} {
         if {[info exists trunk(right,[mirror $net])]} {
             via 2 $trunk_x(right,[mirror $net]) $ty
         }
+        set track_end($net) [list $low $ty]
+        set track_end([mirror $net]) [list [expr {-$low}] $ty]
         if {[shared $net]} {
             hwire m2 $low [expr {-$low}] $ty $wire
         } else {
@@ -658,21 +708,8 @@ for {set row_index 1} {$row_index <= $row_count} {incr row_index} {
     }
 }
 
-# Bridges and their shields
-foreach net [array names bridge_at] {
-    if {!$bridged($net)} { error "net $net has a bridge but not two trunks" }
-    hwire m4 $trunk_x(left,$net) $trunk_x(right,$net) $bridge_at($net) $bridge_width
-    via 3 $trunk_x(left,$net) $bridge_at($net)
-    via 3 $trunk_x(right,$net) $bridge_at($net)
-}
-foreach y $shields {
-    hwire m4 $trunk_x(left,vss) $trunk_x(right,vss) $y $bridge_width
-    via 3 $trunk_x(left,vss) $y
-    via 3 $trunk_x(right,vss) $y
-}
-
 # Trunks, with the port labels at the top of the left one, or of the right one for a net
-# of the right half
+# of the right half. A port without a trunk is labelled at the outer end of its track.
 foreach name [array names trunk] {
     lassign [split $name ,] side net
     set trunk_top($side,$net) [expr {$trunk_high($side,$net) + 1.0}]
@@ -681,6 +718,13 @@ foreach name [array names trunk] {
 foreach {cut x y half} [join $cuts] { square $cut $x $y $half }
 set port_index 0
 foreach net $ports {
+    if {![info exists trunk(left,$net)] && ![info exists trunk(right,$net)]} {
+        lassign $track_end($net) x y
+        box values [grid [expr {$x - 0.1}]] [grid [expr {$y - 0.1}]] [grid [expr {$x + 0.1}]] [grid [expr {$y + 0.1}]]
+        label $net c metal2
+        port make [incr port_index]
+        continue
+    }
     set side left
     if {![info exists trunk(left,$net)]} { set side right }
     if {[info exists trunk(right,$net)] && [lsearch -exact $pairs $net] % 2 == 1 && ![shared $net]} {
