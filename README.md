@@ -115,27 +115,29 @@ The block is drawn as a mirror image about its vertical axis, with the outp half
 slots that are symmetric about the axis, and the devices of the right half are strapped as mirror images. A net
 of a pair (inp and inn, v1n and v1p, outp and outn, and so on) has the same channel track and the same trunk
 position as its partner on the other side, so both see the same neighbours. A net shared by the halves (ctrl, rzg,
-ib, vcm, the clocks, the supplies) has a trunk on each side and spans each channel symmetrically. Four pairs reach
-both halves, in the common-centroid rows and the sense subtractor (inp/inn, v1n/v1p, difa/difb, mira/mirb). Each
-of their nets then has a trunk on both sides, joined by a metal4 bridge under its lowest row, between vss shields.
+ib, vcm, the supplies) has a trunk on each side and spans each channel symmetrically. Where a pair reaches both
+halves of one row (the input pair, the tail row, the sink boost devices and the sense subtractor), each of its nets
+gets its own track across that row, next to the devices and ahead of a vss shield, and the trunk on its own half
+only. A net that lies in a single row (inp, inn, senp, senn, the clocks) has no trunk, and its port label sits on
+its track.
 
 ![OTA layout](doc/ota_layout.png)
 
-`signoff run signoff/ota.toml` on the mirrored layout (commit 9dd4ef3) ends in SIGNOFF PASS:
+`signoff run signoff/ota.toml` on commit 2ea2c39 ends in SIGNOFF PASS:
 
 | Check | Result |
 |---|---|
 | DRC, KLayout and Magic | no violation |
 | LVS, Magic and netgen | 96 devices and 16 ports match |
-| ota_gain on the extracted netlist, both modes | 70.16 dB at worst (ss_hot, speed 1) against at least 66 dB, margin 4.16 dB |
-| area, wiring | 32135 um2, 1899 fF of extracted wiring capacitance |
+| ota_gain on the extracted netlist, both modes | 70.13 dB at worst (ss_hot, speed 1) against at least 66 dB, margin 4.13 dB |
+| area, wiring | 29666 um2, 1725 fF of extracted wiring capacitance |
 | planted fault crossed_input_pair | caught by LVS |
 
-The floorplan before it (commit 6395f59) gave 70.13 dB, 28579 um2 and 1449 fF, with the halves wired unequally.
-The mirrored layout matches the couplings of the two halves, but the MDAC settles more slowly with it.
-`signoff sim signoff/timvra.toml mdac_settle` (fast mode, extracted OTA) reads mdac_settling 0.178% at tt and
-0.198% at ff_cold, against 0.0775% at tt before, so the mdac_settling row is missed. The design notes give the
-couplings and the figures of both layouts.
+With this layout `signoff sim signoff/timvra.toml mdac_settle` (fast mode, extracted OTA) reads mdac_settling
+0.0018% at tt and 0.0057% at ff_cold, and mdac_kept 0.132% and 0.134%. The first mirrored layout (commit 9dd4ef3)
+read 0.178% and 0.198%, because its boost nodes difa and difb coupled 1.07 fF each into the opposite summing node.
+The floorplan before it (commit 41d05f6) read 0.0775% at tt, with the halves wired unequally. The design notes give
+the couplings of all three and the runs that found the cause.
 
 The OTA bench of this configuration feeds the ib pin from the bench's own current source (20 uA fast, 5 uA slow)
 in place of the bias mirror, which is not drawn. The first floorplan extracted 1671 fF, and with it in the

@@ -199,50 +199,100 @@ mirrored. The extracted netlist (commit 41d05f6) coupled outp to ctrl with 17.0 
 inp with 1.97 fF and to inn with 0.95 fF. Such an offset between the halves brings out the circuit's slow settling
 component, and mdac_settle at tt read 0.0775% on the extracted OTA.
 
-The layout is now drawn as a mirror image about the block's axis. Rows sit in symmetric slots, the right half's
+Commit 9dd4ef3 drew the layout as a mirror image about the block's axis. Rows sit in symmetric slots, the right half's
 straps are mirrored, a net and its partner share a channel track and sit at mirrored trunk positions, and every
 shared net has a trunk on each side. The input pair and tail keep their common-centroid rows, which map each device
 onto itself rather than onto its partner, so inp/inn, v1n/v1p and difa/difb reach both halves, as mira/mirb do
-through the subtractor. Those nets get a trunk on both sides, joined by a metal4 bridge between vss shields under
+through the subtractor. Those nets got a trunk on both sides, joined by a metal4 bridge between vss shields under
 their lowest row. Bridges over the top of the block were tried first. They took inp to 72 fF and gave 29 fF
 between inp and inn, because the long trunks of a pair ran side by side. Bridges under the lowest row, with a quiet
 shared trunk between the two of a pair, brought inp down to 34 fF.
 
-The couplings below come from `signoff extract signoff/ota.toml ota` (extracted wiring only).
+Its couplings are in the table at the end of this section. The halves matched, but the extracted OTA settled
+more slowly. `signoff sim signoff/timvra.toml mdac_settle` (fast mode, extracted OTA) gave:
 
-| Coupling | Before (41d05f6) | Now |
-|---|---|---|
-| outp, outn to ctrl | 16.99, 5.94 fF | 5.95, 5.96 fF |
-| rzg to inp, inn | 1.97, 0.95 fF | 2.81, 3.04 fF |
-| difa to inp, difb to inn | 0.25, 0.40 fF | 0.01, 0.01 fF |
-| difa to inn, difb to inp | 0.00, 0.00 fF | 1.07, 1.07 fF |
-| inp, inn total | 12.4, 11.5 fF | 33.9, 33.9 fF |
-| v1n, v1p total | 53.4, 53.7 fF | 75.7, 76.1 fF |
-| outp, outn total | 108.8, 109.6 fF | 106.4, 106.4 fF |
-| difa, difb total | 96.0, 94.8 fF | 143.8, 144.3 fF |
-| all wiring | 1449 fF | 1899 fF |
-
-Of the couplings above 0.05 fF, seven still differ between the halves by more than 10% or 0.1 fF. The largest is
-v1n to inn against v1p to inp (0.13 and 0.58 fF), because the common-centroid row does not map v1n onto v1p. The
-other six differ by 0.21 fF at most (mira and mirb to rzs, 1.43 and 1.64 fF).
-
-The halves now match, but the extracted OTA settles more slowly. `signoff sim signoff/timvra.toml mdac_settle`
-(fast mode, extracted OTA) gives:
-
-| Figure | Before, tt (41d05f6) | Now, tt (9dd4ef3) | Now, ff_cold (9dd4ef3) | Limit |
+| Figure | tt (41d05f6) | tt (9dd4ef3) | ff_cold (9dd4ef3) | Limit |
 |---|---|---|---|---|
 | mdac_settling | 0.0775% | 0.178% | 0.198% | at most 0.1% |
 | mdac_kept | 0.127% | 0.173% | 0.175% | at most 0.2% |
 | cm_excursion | 21.8 mV | 7.1 mV | 5.3 mV | at most 50 mV |
 
-The common mode now moves a third as far, as expected of equal halves. The residue no longer overshoots and
-drifts back. It is still rising at 80 ns, by 0.8 mV in both polarities and 0.35 mV for d = 0, so the loss is
+The common mode moved a third as far, as expected of equal halves. The residue no longer overshot and
+drifted back. It was still rising at 80 ns, by 0.8 mV in both polarities and 0.35 mV for d = 0, so the loss is
 not an offset between the halves. The wiring grew from 1449 to 1899 fF, mostly on the nets that reach both halves
 (difa and difb 96 to 144 fF, v1n and v1p 53 to 76 fF, inp and inn 12 to 34 fF), through their second trunk, their
 bridge and its shields. The boost nodes difa and difb set the slow return of the boost, so their extra 48 fF was
 the first suspect. A variant with their bridge under the tail row instead, 8 fF lighter on each, read 0.180% at
-tt, so that capacitance alone does not explain the loss (its cm_excursion read 21.0 mV). The cause is not known
-yet. Until the settling is back under 0.1% at every corner, this layout misses the mdac_settling row at ff_cold.
+tt, so that capacitance alone did not explain the loss (its cm_excursion read 21.0 mV).
+
+**Boost-node coupling into the summing nodes slowed the settling.** To find which of the added capacitance cost the settling, we added
+the excess of commit 9dd4ef3 over commit 41d05f6 to the schematic OTA in a copy of the mdac_settle run at tt (fast
+mode), one group of nets at a time. Each group got the growth of every coupling of its nets, averaged over the two
+halves so that they stay equal.
+
+| Added to the schematic OTA | Capacitance | mdac_settling | mdac_kept | cm_excursion |
+|---|---|---|---|---|
+| nothing | | 0.0040% | 0.117% | 11.5 mV |
+| every coupling of inp and inn | 22.5 fF on each, 4.8 fF of it between them | 0.213% | 0.154% | 11.2 mV |
+| every coupling of v1n and v1p | 23.6 fF on each | 0.0041% | 0.116% | 11.6 mV |
+| every coupling of difa and difb | 56.4 fF on each, 6.8 fF between them, 1.07 fF to the opposite summing node | 0.197% | 0.153% | 7.1 mV |
+| difa to inn and difb to inp only | 1.07 fF each | 0.212% | 0.152% | 11.3 mV |
+| inp to inn and difa to difb only | 4.8 and 6.8 fF | 0.0037% | 0.118% | 10.6 mV |
+
+The whole loss comes from the boost nodes' coupling to the opposite summing node. The 1.07 fF from difa to inn
+and from difb to inp read 0.212% on their own, as much as either group that contains them, while 4.8 fF between
+inp and inn and 6.8 fF between difa and difb cost nothing, and neither did 23.6 fF on v1n and v1p. The boost nodes
+follow the output through the sense pair with their own slow time constant, so we read such a coupling as a slow
+second feedback path into the summing node. In 9dd4ef3 these nets all had second trunks and bridges across the
+block. The floorplan of 41d05f6 also coupled the boost nodes to the summing nodes, difa to inp with 0.25 fF and difb
+to inn with 0.40 fF.
+
+The script now draws no second trunk and no bridge. Where a pair reaches both halves of one row (the input pair,
+the tail row, the sink boost devices and the sense subtractor), each of its nets gets its own track across that
+row, next to the devices, and joins the trunk on its own half only. Both tracks span the same width, so the two
+nets stay equally long. In the input row the four tracks go in mirror order (inp, v1n, v1p, inn) between the vss
+rail and a vss shield, with a free track between each two of them. A net that lies in a single row (inp, inn,
+senp, senn, the clocks) has no trunk at all, and its port label sits on its track.
+
+Two other arrangements were drawn and dropped. A two-row cross-quad input pair (Minp over Minn on the left, the
+mirror image on the right) maps Minp onto Minn and balances inp and inn to tail, but each input net then lies in
+two rows and needs a trunk, which took inp and inn to 16.8 and 17.4 fF. A tail drawn the same way took difa to
+111 fF. The first version of the crossing tracks also moved the trunks, which put pre beside ctrl (19.0 fF against
+4.8 fF before). mdac_settle then read 0.0024% at ff_cold but a common-mode excursion of 91 mV (at most 50 mV), because
+the end of the preset kicked ctrl. The vss trunk now runs between pre and ctrl.
+
+The couplings below come from `signoff extract signoff/ota.toml ota` (extracted wiring only).
+
+| Coupling | 41d05f6 | 9dd4ef3 | Now |
+|---|---|---|---|
+| outp, outn to ctrl | 16.99, 5.94 fF | 5.95, 5.96 fF | 5.92, 5.94 fF |
+| rzg to inp, inn | 1.97, 0.95 fF | 2.81, 3.04 fF | under 0.05 fF |
+| difa to inp, difb to inn | 0.25, 0.40 fF | 0.01, 0.01 fF | under 0.05 fF |
+| difa to inn, difb to inp | 0.00, 0.00 fF | 1.07, 1.07 fF | under 0.05 fF |
+| inp to inn | 0.89 fF | 5.73 fF | 0.25 fF |
+| ctrl to pre, pre_b | 2.53, 0.94 fF | 4.77, 1.77 fF | 2.01, 1.41 fF |
+| inp, inn total | 12.4, 11.5 fF | 33.9, 33.9 fF | 8.5, 9.0 fF |
+| v1n, v1p total | 53.4, 53.7 fF | 75.7, 76.1 fF | 53.1, 53.5 fF |
+| outp, outn total | 108.8, 109.6 fF | 106.4, 106.4 fF | 106.2, 106.2 fF |
+| difa, difb total | 96.0, 94.8 fF | 143.8, 144.3 fF | 102.2, 103.6 fF |
+| all wiring | 1449 fF | 1899 fF | 1725 fF |
+
+Of the couplings above 0.05 fF, thirteen differ between the halves by more than 10% or 0.1 fF, none of them by
+more than 0.61 fF. The largest are inp and inn to tail (2.08 and 2.69 fF) and inp to v1p against inn to v1n (0.37
+and 0.09 fF). They come from the input row itself, whose inner units are both Minn, so the row maps each device
+onto itself rather than onto its partner. The others differ by 0.35 fF at most.
+
+`signoff sim signoff/timvra.toml mdac_settle --corner tt,ff_cold --at speed=1` on commit 2ea2c39 (fast mode,
+extracted OTA) gives:
+
+| Figure | tt | ff_cold | Limit |
+|---|---|---|---|
+| mdac_settling | 0.0018% | 0.0057% | at most 0.1% |
+| mdac_kept | 0.132% | 0.134% | at most 0.2% |
+| cm_excursion | 9.6 mV | 3.8 mV | at most 50 mV |
+
+The extracted OTA now settles as well as its schematic (0.0040% at tt in the first run above). Whenever the OTA
+is redrawn, the boost nodes must be kept away from the summing nodes, and pre away from ctrl.
 
 **Tail current probes had no devices to read.** ota_loop, tail_boost and startup read the tail current through
 `@m` probes on xmtail, xmtba and xmtbb, which the extracted netlist does not have, because Magic renumbers its
