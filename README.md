@@ -127,23 +127,36 @@ sequencer's testbench, and crossed_input_pair by the OTA's LVS. The datasheet is
 
 `layout/ota.tcl` draws the whole OTA in Magic from the kit's device generators, in rows of devices with a routing
 channel under each row and metal3 trunks at the sides. The input pair is common-centroid with dummies
-(dummy A B B A dummy), and so is the tail with the boost devices that join it (dummy A B A B T B A B A dummy), the
-two halves are mirrored side by side, and guard rings keep the clocked CMFB and preset switches apart from the pair.
+(dummy A B B A dummy), and so is the tail with the boost devices that join it (dummy A B A B T B A B A dummy), and
+guard rings keep the clocked CMFB and preset switches apart from the pair.
+
+The block is drawn as a mirror image about its vertical axis, with the outp half on the left. Each row sits in
+slots that are symmetric about the axis, and the devices of the right half are strapped as mirror images. A net
+of a pair (inp and inn, v1n and v1p, outp and outn, and so on) has the same channel track and the same trunk
+position as its partner on the other side, so both see the same neighbours. A net shared by the halves (ctrl, rzg,
+ib, vcm, the supplies) has a trunk on each side and spans each channel symmetrically. Where a pair reaches both
+halves of one row (the input pair, the tail row, the sink boost devices and the sense subtractor), each of its nets
+gets its own track across that row, next to the devices and ahead of a vss shield, and the trunk on its own half
+only. A net that lies in a single row (inp, inn, senp, senn, the clocks) has no trunk, and its port label sits on
+its track.
 
 ![OTA layout](doc/ota_layout.png)
 
-`signoff run signoff/ota.toml` (commit 6395f59) ends in SIGNOFF PASS:
+`signoff run signoff/ota.toml` on commit 2ea2c39 ends in SIGNOFF PASS:
 
 | Check | Result |
 |---|---|
 | DRC, KLayout and Magic | no violation |
 | LVS, Magic and netgen | 96 devices and 16 ports match |
 | ota_gain on the extracted netlist, both modes | 70.13 dB at worst (ss_hot, speed 1) against at least 66 dB, margin 4.13 dB |
-| area, wiring | 28579 um2, 1449 fF of extracted wiring capacitance |
+| area, wiring | 29666 um2, 1725 fF of extracted wiring capacitance |
 | planted fault crossed_input_pair | caught by LVS |
 
-The same run on commit c8c1425, where the schematic was redrawn with wires and an unchanged netlist, gives the
-same figures.
+With this layout `signoff sim signoff/timvra.toml mdac_settle` (fast mode, extracted OTA) reads mdac_settling
+0.0018% at tt and 0.0057% at ff_cold, and mdac_kept 0.132% and 0.134%. The first mirrored layout (commit 9dd4ef3)
+read 0.178% and 0.198%, because its boost nodes difa and difb coupled 1.07 fF each into the opposite summing node.
+The floorplan before it (commit 41d05f6) read 0.0775% at tt, with the halves wired unequally. The design notes give
+the couplings of all three and the runs that found the cause.
 
 The OTA bench of this configuration feeds the ib pin from the bench's own current source (20 uA fast, 5 uA slow)
 in place of the bias mirror, which is not drawn. The first floorplan extracted 1671 fF, and with it in the
