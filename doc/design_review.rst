@@ -216,10 +216,13 @@ not built yet. Rows marked open below are in ``signoff/pending`` under keys of t
      - Open in this release. The cause was found on the schematic: the subtractors' dead zone of 10% left a
        boost node partly on under mismatch, and it returned slowly. The repair (subtractors four times their
        diode, boost exactly off below about 25 mV of imbalance) reads 0.0020 to 0.0135% over the four samples
-       at tt on the schematic, together with the power cut of R22 (design notes). A mirror-drawn layout balanced
-       the couplings but settled worse (0.178% at tt, extracted), so neither is in this release.
-     - mdac_settling_mismatch and ota_layout_balance in the pending list, until the row with four samples at tt
-       and ff_cold runs on the drawn OTA
+       at tt on the schematic, together with the power cut of R22 (design notes), and is not in this release.
+       The layout's share is repaired: the OTA is drawn as a mirror image, each net of a pair on its own half,
+       and the 1.07 fF from each boost node into the opposite summing node that a first mirror drawing had
+       (0.212% at tt when added to the schematic alone) is gone.
+     - mdac_settling row at every corner on the drawn OTA (0.0018% at tt and 0.0057% at ff_cold extracted,
+       against 0.0775% and 0.084% before); mdac_settling_mismatch in the pending list, until the row with four
+       samples at tt and ff_cold runs on the drawn OTA
    * - R19
      - medium
      - The model took a per-step offset as a gain error for each decision (48.89 dB against 49.38 dB).

@@ -79,10 +79,8 @@ to ground with 2 uA to spare. On the schematic, together with the bias cut of R2
 read 0.0107, 0.0135, 0.0020 and 0.0036%. That schematic is commit 10b1d60 with its notes in 8647158 and 9a5a14a,
 which this release keeps in its history but not in its tree, because its OTA rows were not rerun on the final
 sizes, its output common mode with mismatch left the 50 mV band (52.6 and 57.8 mV at ff_cold, samples 1 and 2),
-and its layout was not drawn or extracted. A mirror-drawn layout of the present OTA balanced the couplings of R18
-(outp and outn to ctrl 5.95 and 5.96 fF, against 17.0 and 5.9 fF) but added second trunks and bridges for the nets
-that reach both halves, so the summing nodes went from 12 to 34 fF and the boost nodes from 95 to 144 fF, and the
-extracted mdac_settle read 0.178% at tt and 0.198% at ff_cold, so that layout is not in this release either.
+and its layout was not drawn or extracted. The layout's own share of R18, the unequal wiring of the halves, is
+repaired in this release (OTA layout, below).
 
 ## Sub-ADC
 
