@@ -209,6 +209,7 @@ sequencer keeps the MDAC sampling while rst_n is low, so the preset acts all thr
 |---|---|---|
 | rst_n released, bias and supply up | the first conversion, which starts at the third rising clock edge after the release; its code comes out at most 11.5 clock periods after the release (2.9 us in fast mode, 11.5 us in slow mode) | converter and converter_slow check their first conversion |
 | speed pin changed between two conversions | the first conversion after the change | speed_change row, fast to slow and back, tt and ss_cold |
+| reset released from a bad state: outputs at opposite rails, summing nodes at ground, both boost nodes at the supply, the CMFB's control and switched plates charged (`.ic`) | the first conversion, in both modes | restart_code row (restart bench, tt and ss_cold, extracted OTA) |
 | supply ramped from 0 V with bias and clock running | output common mode within 30 mV of 0.9 V and tail current within 10% 5 us after a 10 us ramp | startup_cm and startup_tail rows |
 
 The wake-up time from a supply that is already up is therefore the reset synchronisation plus one conversion.
