@@ -87,7 +87,8 @@ xlo_in lo 0 0 vdd vdd lo_seq sky130_fd_sc_hd__buf_1
 * a linear drift. The hold gain is 1, so the output ripple is also the input-referred ripple.
 * held_v is the mean differential output, which should be the sampled 0.4 V.
 .control
-tran 1n 5u 3u
+* The print step is also the largest step. 5 ns moved psrr_db by 1.3 dB at tt sample 2, 2 ns by 0.001 dB.
+tran 2n 5u 3u
 linearize v(outp) v(outn) v(vdd)
 let phase = 2*pi*1e6*time
 let sine = sin(phase)

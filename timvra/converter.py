@@ -87,9 +87,9 @@ def deck(mode, vdd, header, netlist, top):
     conversions = plan(mode)
     clock, speed, vin, _, stop = stimulus(conversions)
     release = RELEASE_PERIODS * conversions[0][0][0]
-    # The print step is also ngspice's largest time step. It scales with the shortest clock period, so a slow
-    # run takes as many steps a phase as a fast one, on a circuit biased four times lower.
-    step = 0.5e-9 * min(period for (period, _), _ in conversions) / FAST[0]
+    # The print step is also ngspice's largest time step: a 125th of the shortest phase, at most 2 ns.
+    # A slow run takes twice as many steps a phase as a fast one, on a circuit biased four times lower.
+    step = min(1e-9 * min(period for (period, _), _ in conversions) / FAST[0], 2e-9)
     lines = [
         f"* Timvra whole converter, {mode} mode",
         "* one simulation thread, so that parallel runs share the cores without contention",
