@@ -106,7 +106,8 @@ xhi_in hi 0 0 vdd vdd hi_seq sky130_fd_sc_hd__buf_1
 xlo_in lo 0 0 vdd vdd lo_seq sky130_fd_sc_hd__buf_1
 
 .save v(outp) v(outn) v(vrefp) v(vrefn)
-.tran 0.5n {c3+conv}
+* The run ends 10 ns after the last reading, in the long amplify hold of the last step
+.tran 0.5n {c3+ta+610n}
 
 * Residue 80 ns into each amplify phase and at its end. Each step's error is
 *   100 * |vd(ta + 80 ns) - vd(ta + 600 ns)| / |vd(ta + 600 ns)|
