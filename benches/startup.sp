@@ -48,8 +48,7 @@ xload vdd 0 clk phoe phe_b outp outn vrefp vrefn hi hi_b lo lo_b sub_adc
 save v(outp) v(outn) {tail_saves}
 
 * ramp of 10 us, read 5 us after it over one clock period; the quiescent tail is read 15 us after it
-* The print step is also ngspice's largest step. At 1 ns it set every step over 25 us, and the
-* clock edges set their own steps anyway.
+* The print step is also the largest step, and the clock edges set their own steps
 tran 5n 25u
 let ocm = (v(outp) + v(outn)) / 2
 let tail = {tail_current}

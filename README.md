@@ -293,12 +293,44 @@ its seven corners for mdac_kept. Scaled by these ratios, the parts of CI come to
 | mdac_psrr, startup, converter_speed, other benches, builds | 6971 | 6971 |
 | total | 33882 | 25540 (75%) |
 
-This is an estimate from single runs at tt, and the whole CI has not been run on this branch. At 25540 s CI needs
-at least 53 minutes on eight cores and 213 minutes on two, so it stays over both aims. What is left is mostly the
-converter's own transistor runs (about 6500 s fast and 1350 s for the speed changes), mdac_psrr (2029 s),
-startup (1761 s) and the crossing's two MDAC decks. A fast converter run at tt with a 1 ns largest step took
-560 s against 677 s, with the same five codes and 0.582621 mW against 0.582619 mW. It has not been run at the
-other corners or samples, so fast mode keeps 0.5 ns.
+This is an estimate from single runs at tt, and the whole CI has not been run on this branch.
+
+A second round changed time steps and run lengths only, with every row, corner and sample kept. Each deck was run
+before and after on the same netlist (extracted OTA), with `signoff sim` or with ngspice on signoff's own deck and
+.spiceinit, two ngspice runs at once on this machine while other work shared it. The CPU times are ngspice's own.
+At ss_cold and ff_cold the converter's "before" is the CI run on 41d05f6, which ran eight at once, so only its
+figures are compared there.
+
+| Change | Deck, corner | Before | After | CPU before (s) | CPU after (s) |
+|---|---|---|---|---|---|
+| largest step of the fast and speed-change converter, 0.5 ns to 1 ns | converter, tt | codes 8, 68, 128, 188, 248, 0.582619 mW | same codes, 0.582621 mW | 677 | 560 |
+| | converter, ss_cold | same codes, 0.507452 mW | same codes, 0.507452 mW | (686 in CI) | 621 |
+| | converter, ff_cold | same codes, 0.643272 mW | same codes, 0.643277 mW | (617 in CI) | 553 |
+| mdac_psrr print step, 1 ns to 2 ns | tt sample 2 | 55.1914 dB | 55.1900 dB | 103 | 70 |
+| | ss_hot sample 4 | 52.2829 dB | 52.2825 dB | 70 | 73 |
+| startup print step, 1 ns to 5 ns | tt | 12.796 mV, 0.01758% | 12.489 mV, 0.01719% | 547 | 266 |
+| | ss_cold | 16.821 mV, 0.00138% (CI run) | 16.721 mV, 0.00138% | not run | 256 |
+| mdac_settle stops 10 ns after its last reading | tt | 0.0774%, 21.76 mV | 0.0774%, 21.76 mV | 302 | 276 |
+
+A 5 ns print step in mdac_psrr read 53.92 dB at tt sample 2, 1.27 dB below the 1 ns figure, so that deck takes
+2 ns. Its two runs disagree on the saving (32% at tt, none at ss_hot), and the estimate below takes their sum.
+The slow converter keeps its 2 ns step. Scaled by these ratios, the first estimate becomes:
+
+| Part | First estimate (s) | Now (s) | Scaled by |
+|---|---|---|---|
+| converter, fast mode, 8 runs | 6890 | 5990 | 560/677 on the transistor run, block runs unchanged |
+| converter_speed, 2 runs | 1350 | 1120 | 560/677, not run |
+| mdac_psrr, 24 runs | 2029 | 1670 | 143/173 |
+| startup, 4 runs | 1761 | 860 | 266/547 |
+| mdac_settle, 4 runs, and the crossing's, 7 runs | 3230 | 3080 | simulated time, 5.49 us against 5.75 us |
+| everything else | 10280 | 10280 | |
+| total | 25540 | 23000 (68%) | |
+
+The restart bench (about 1380 s at tt and ss_cold with the 1 ns step) and the mdac_settling row at 8 mismatch
+samples (about 2300 s) will bring this to about 26700 s, 79% of the landed CI, against the aim of 18600 s. CI then
+needs at least 56 minutes on eight cores. Not changed in this round: the warm-up of mdac_settle and the run
+length of startup, which were not checked, and the planted faults. short_sampling_capacitor stays on the SNDR
+row, which its patch names, so its four model runs stay.
 
 ## Runs outside CI
 

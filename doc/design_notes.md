@@ -312,3 +312,30 @@ deck read a worst gain error of 0.0667% at reltol 1e-4 and 0.0665% at 1e-5, with
 tt it read a settling error of 0.0774% and a common-mode excursion of 21.76 mV, against 0.0775% and 21.77 mV at
 1e-5 in the CI run on 41d05f6. On the schematic, where the error is twenty times smaller, it read 0.0071% against
 0.0040%.
+
+## Bench time steps
+
+ngspice takes the print step of a transient as its largest step, so a small print step sets the run time of
+decks whose edges would allow longer steps. Each change below was run before and after on the same netlist
+(extracted OTA) with `signoff sim`, or with ngspice on signoff's own deck and .spiceinit, at tt and at the corner
+where its row is tightest.
+
+**Supply-rejection deck too coarse at 5 ns.** A 5 ns print step in mdac_psrr read 52.3198 dB at ss_hot sample 4
+against 52.2829 dB at 1 ns, but 53.9188 dB at tt sample 2 against 55.1914 dB. The output ripple there is about
+35 uV, and the longer steps do not follow it. At 2 ns the two samples read 55.1900 and 52.2825 dB, so the deck
+takes 2 ns.
+
+**Converter at a 1 ns largest step.** The fast converter read the same five codes at tt, ss_cold and ff_cold with a
+1 ns largest step as with 0.5 ns, and its power within 8 ppm (0.582621 against 0.582619 mW at tt, 0.507452 at
+ss_cold at both steps, 0.643277 against 0.643272 mW at ff_cold). The step is a 125th of the shortest phase and at
+most 2 ns, so the slow run keeps the 2 ns checked for it.
+
+**Start-up deck at a 5 ns print step.** startup read 12.489 mV and 0.01719% at tt with a 5 ns print step against
+12.796 mV and 0.01758% at 1 ns, in 266 s of CPU against 547 s. At ss_cold, where startup_cm is tightest, it read
+16.721 mV against 16.821 mV in the CI run on 41d05f6, and the same tail error (0.00138%). The 25 us run length
+was kept, because the quiescent tail is read 15 us after the ramp.
+
+**Settling deck ended after its readings.** mdac_settle ran to the end of the last step's resampling and idle
+phases, 264 ns past its last reading. It now stops 10 ns after that reading, and at tt it read 0.0774365% and
+21.7563 mV against 0.0774% and 21.76 mV before, in 276 s of CPU against 302 s. The crossing configuration runs the
+same deck.
