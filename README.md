@@ -310,6 +310,7 @@ figures are compared there.
 | | ss_hot sample 4 | 52.2829 dB | 52.2825 dB | 70 | 73 |
 | startup print step, 1 ns to 5 ns | tt | 12.796 mV, 0.01758% | 12.489 mV, 0.01719% | 547 | 266 |
 | | ss_cold | 16.821 mV, 0.00138% (CI run) | 16.721 mV, 0.00138% | not run | 256 |
+| | ss_hot | 11.817 mV, 0.61596% (CI run) | 11.812 mV, 0.61653% | not run | 261 |
 | mdac_settle stops 10 ns after its last reading | tt | 0.0774%, 21.76 mV | 0.0774%, 21.76 mV | 302 | 276 |
 
 A 5 ns print step in mdac_psrr read 53.92 dB at tt sample 2, 1.27 dB below the 1 ns figure, so that deck takes

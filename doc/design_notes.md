@@ -332,8 +332,9 @@ most 2 ns, so the slow run keeps the 2 ns checked for it.
 
 **Start-up deck at a 5 ns print step.** startup read 12.489 mV and 0.01719% at tt with a 5 ns print step against
 12.796 mV and 0.01758% at 1 ns, in 266 s of CPU against 547 s. At ss_cold, where startup_cm is tightest, it read
-16.721 mV against 16.821 mV in the CI run on 41d05f6, and the same tail error (0.00138%). The 25 us run length
-was kept, because the quiescent tail is read 15 us after the ramp.
+16.721 mV against 16.821 mV in the CI run on 41d05f6, and the same tail error (0.00138%). At ss_hot, where
+startup_tail is tightest, it read 0.61653% against 0.61596%. The 25 us run length was kept, because the quiescent
+tail is read 15 us after the ramp.
 
 **Settling deck ended after its readings.** mdac_settle ran to the end of the last step's resampling and idle
 phases, 264 ns past its last reading. It now stops 10 ns after that reading, and at tt it read 0.0774365% and
