@@ -307,6 +307,7 @@ figures are compared there.
 | | converter, ss_cold | same codes, 0.507452 mW | same codes, 0.507452 mW | (686 in CI) | 621 |
 | | converter, ff_cold | same codes, 0.643272 mW | same codes, 0.643277 mW | (617 in CI) | 553 |
 | mdac_psrr print step, 1 ns to 2 ns | tt sample 2 | 55.1914 dB | 55.1900 dB | 103 | 70 |
+| | tt sample 1 | 60.2723 dB | 60.2711 dB | 92 | 66 |
 | | ss_hot sample 4 | 52.2829 dB | 52.2825 dB | 70 | 73 |
 | startup print step, 1 ns to 5 ns | tt | 12.796 mV, 0.01758% | 12.489 mV, 0.01719% | 547 | 266 |
 | | ss_cold | 16.821 mV, 0.00138% (CI run) | 16.721 mV, 0.00138% | not run | 256 |
@@ -314,22 +315,22 @@ figures are compared there.
 | mdac_settle stops 10 ns after its last reading | tt | 0.0774%, 21.76 mV | 0.0774%, 21.76 mV | 302 | 276 |
 
 A 5 ns print step in mdac_psrr read 53.92 dB at tt sample 2, 1.27 dB below the 1 ns figure, so that deck takes
-2 ns. Its two runs disagree on the saving (32% at tt, none at ss_hot), and the estimate below takes their sum.
+2 ns. Its runs disagree on the saving (28% and 32% at tt, none at ss_hot), and the estimate below takes their sum.
 The slow converter keeps its 2 ns step. Scaled by these ratios, the first estimate becomes:
 
 | Part | First estimate (s) | Now (s) | Scaled by |
 |---|---|---|---|
 | converter, fast mode, 8 runs | 6890 | 5990 | 560/677 on the transistor run, block runs unchanged |
 | converter_speed, 2 runs | 1350 | 1120 | 560/677, not run |
-| mdac_psrr, 24 runs | 2029 | 1670 | 143/173 |
+| mdac_psrr, 24 runs | 2029 | 1600 | 209/265 |
 | startup, 4 runs | 1761 | 860 | 266/547 |
 | mdac_settle, 4 runs, and the crossing's, 7 runs | 3230 | 3080 | simulated time, 5.49 us against 5.75 us |
 | everything else | 10280 | 10280 | |
-| total | 25540 | 23000 (68%) | |
+| total | 25540 | 22930 (68%) | |
 
 The restart bench (about 1380 s at tt and ss_cold with the 1 ns step) and the mdac_settling row at 8 mismatch
-samples (about 2300 s) will bring this to about 26700 s, 79% of the landed CI, against the aim of 18600 s. CI then
-needs at least 56 minutes on eight cores. Not changed in this round: the warm-up of mdac_settle and the run
+samples (about 2300 s) will bring this to about 26600 s, 79% of the landed CI, against the aim of 18600 s. CI then
+needs at least 55 minutes on eight cores. Not changed in this round: the warm-up of mdac_settle and the run
 length of startup, which were not checked, and the planted faults. short_sampling_capacitor stays on the SNDR
 row, which its patch names, so its four model runs stay.
 

@@ -323,7 +323,7 @@ where its row is tightest.
 **Supply-rejection deck too coarse at 5 ns.** A 5 ns print step in mdac_psrr read 52.3198 dB at ss_hot sample 4
 against 52.2829 dB at 1 ns, but 53.9188 dB at tt sample 2 against 55.1914 dB. The output ripple there is about
 35 uV, and the longer steps do not follow it. At 2 ns the two samples read 55.1900 and 52.2825 dB, so the deck
-takes 2 ns.
+takes 2 ns. At tt sample 1 it read 60.2711 dB at 2 ns against 60.2723 dB at 1 ns.
 
 **Converter at a 1 ns largest step.** The fast converter read the same five codes at tt, ss_cold and ff_cold with a
 1 ns largest step as with 0.5 ns, and its power within 8 ppm (0.582621 against 0.582619 mW at tt, 0.507452 at
