@@ -306,6 +306,7 @@ figures are compared there.
 | largest step of the fast and speed-change converter, 0.5 ns to 1 ns | converter, tt | codes 8, 68, 128, 188, 248, 0.582619 mW | same codes, 0.582621 mW | 677 | 560 |
 | | converter, ss_cold | same codes, 0.507452 mW | same codes, 0.507452 mW | (686 in CI) | 621 |
 | | converter, ff_cold | same codes, 0.643272 mW | same codes, 0.643277 mW | (617 in CI) | 553 |
+| | converter_speed, tt | codes 188, 68, 188, 0 LSB | the same | (674 in CI) | 467 |
 | mdac_psrr print step, 1 ns to 2 ns | tt sample 2 | 55.1914 dB | 55.1900 dB | 103 | 70 |
 | | tt sample 1 | 60.2723 dB | 60.2711 dB | 92 | 66 |
 | | ss_hot sample 4 | 52.2829 dB | 52.2825 dB | 70 | 73 |
@@ -321,7 +322,7 @@ The slow converter keeps its 2 ns step. Scaled by these ratios, the first estima
 | Part | First estimate (s) | Now (s) | Scaled by |
 |---|---|---|---|
 | converter, fast mode, 8 runs | 6890 | 5990 | 560/677 on the transistor run, block runs unchanged |
-| converter_speed, 2 runs | 1350 | 1120 | 560/677, not run |
+| converter_speed, 2 runs | 1350 | 1120 | 560/677, as in fast mode |
 | mdac_psrr, 24 runs | 2029 | 1600 | 209/265 |
 | startup, 4 runs | 1761 | 860 | 266/547 |
 | mdac_settle, 4 runs, and the crossing's, 7 runs | 3230 | 3080 | simulated time, 5.49 us against 5.75 us |

@@ -328,7 +328,8 @@ takes 2 ns. At tt sample 1 it read 60.2711 dB at 2 ns against 60.2723 dB at 1 ns
 **Converter at a 1 ns largest step.** The fast converter read the same five codes at tt, ss_cold and ff_cold with a
 1 ns largest step as with 0.5 ns, and its power within 8 ppm (0.582621 against 0.582619 mW at tt, 0.507452 at
 ss_cold at both steps, 0.643277 against 0.643272 mW at ff_cold). The step is a 125th of the shortest phase and at
-most 2 ns, so the slow run keeps the 2 ns checked for it.
+most 2 ns, so the slow run keeps the 2 ns checked for it. The speed-change run takes 1 ns in its slow conversion
+too, and at tt it read 188, 68 and 188 (0 LSB) as in the CI run on 41d05f6. It has not been run at ss_cold.
 
 **Start-up deck at a 5 ns print step.** startup read 12.489 mV and 0.01719% at tt with a 5 ns print step against
 12.796 mV and 0.01758% at 1 ns, in 266 s of CPU against 547 s. At ss_cold, where startup_cm is tightest, it read
