@@ -163,11 +163,11 @@ def plot_settling():
         fail(f"no single fast-mode mdac_settle run at tt among {sorted(runs)}")
     folder = fast[0]
     text = open(os.path.join(folder, "run.sp")).read()
-    if ".tran 0.5n {c3+conv}" not in text:
+    if ".tran 0.5n {c3+ta+610n}" not in text:
         fail(f"{folder}/run.sp is not the mdac_settle deck this script expects")
     # the bench's measurements fail inside a control block, and the plot needs only the waveforms
     text = "\n".join(line for line in text.splitlines() if not line.startswith(".meas"))
-    text = text.replace(".tran 0.5n {c3+conv}", ".tran 0.5n {c3+conv}\n.csparam c1={c1} c2={c2} c3={c3} ta={ta} "
+    text = text.replace(".tran 0.5n {c3+ta+610n}", ".tran 0.5n {c3+ta+610n}\n.csparam c1={c1} c2={c2} c3={c3} ta={ta} "
                         "hold={hold}\n.control\nrun\nset wr_singlescale\nwrdata settle.txt v(outp) v(outn)\n"
                         "echo \"c1 = $&c1\"\necho \"c2 = $&c2\"\necho \"c3 = $&c3\"\necho \"ta = $&ta\"\n"
                         "echo \"hold = $&hold\"\n.endc", 1)
@@ -209,7 +209,7 @@ def plot_boost():
         fail(f"no single fast-mode mdac_settle run at ss_hot among {sorted(runs)}")
     folder = fast[0]
     text = open(os.path.join(folder, "run.sp")).read()
-    if ".tran 0.5n {c3+conv}" not in text:
+    if ".tran 0.5n {c3+ta+610n}" not in text:
         fail(f"{folder}/run.sp is not the mdac_settle deck this script expects")
     try:
         devices = tail_bench.tail_devices(open(os.path.join(folder, "cells.spice")).read())
@@ -217,7 +217,7 @@ def plot_boost():
         fail(f"no tail devices in {folder}/cells.spice: {error}")
     saves, current = tail_bench.probes(devices, "xmdac.xota")
     text = "\n".join(line for line in text.splitlines() if not line.startswith(".meas"))
-    text = text.replace(".tran 0.5n {c3+conv}", f".save {saves}\n.tran 0.5n {{c3+conv}}\n.csparam c1={{c1}} "
+    text = text.replace(".tran 0.5n {c3+ta+610n}", f".save {saves}\n.tran 0.5n {{c3+ta+610n}}\n.csparam c1={{c1}} "
                         "c2={c2} ta={ta}\n.control\nrun\nset wr_singlescale\n"
                         f"let tail = {current}\nwrdata boost.txt v(outp) v(outn) tail\n"
                         "echo \"c1 = $&c1\"\necho \"c2 = $&c2\"\necho \"ta = $&ta\"\n.endc", 1)
