@@ -155,19 +155,27 @@ def plot_bode(results):
     save(figure, "ota_bode")
 
 
-# MDAC settling in one amplify phase
-def plot_settling():
-    runs = bench_deck("signoff/timvra.toml", "mdac_settle", "tt", "mdac_settle", ["--at", "speed=1"])
-    fast = [path for name, path in runs.items() if name in ("tt", "tt_speed_1", "tt_speed_1.0")]
+# The settle deck's fast-mode run at one corner, for the plots that rerun it with waveforms saved
+SETTLE_TRAN = ".tran 0.5n {c3+ta+610n}"
+
+
+def settle_run(corner, out):
+    runs = bench_deck("signoff/timvra.toml", "mdac_settle", corner, out, ["--at", "speed=1"])
+    fast = [path for name, path in runs.items() if name in (corner, f"{corner}_speed_1", f"{corner}_speed_1.0")]
     if len(fast) != 1:
-        fail(f"no single fast-mode mdac_settle run at tt among {sorted(runs)}")
+        fail(f"no single fast-mode mdac_settle run at {corner} among {sorted(runs)}")
     folder = fast[0]
     text = open(os.path.join(folder, "run.sp")).read()
-    if ".tran 0.5n {c3+ta+610n}" not in text:
+    if SETTLE_TRAN not in text:
         fail(f"{folder}/run.sp is not the mdac_settle deck this script expects")
-    # the bench's measurements fail inside a control block, and the plot needs only the waveforms
-    text = "\n".join(line for line in text.splitlines() if not line.startswith(".meas"))
-    text = text.replace(".tran 0.5n {c3+ta+610n}", ".tran 0.5n {c3+ta+610n}\n.csparam c1={c1} c2={c2} c3={c3} ta={ta} "
+    # the bench's measurements fail inside a control block, and the plots need only the waveforms
+    return folder, "\n".join(line for line in text.splitlines() if not line.startswith(".meas"))
+
+
+# MDAC settling in one amplify phase
+def plot_settling():
+    folder, text = settle_run("tt", "mdac_settle")
+    text = text.replace(SETTLE_TRAN, SETTLE_TRAN + "\n.csparam c1={c1} c2={c2} c3={c3} ta={ta} "
                         "hold={hold}\n.control\nrun\nset wr_singlescale\nwrdata settle.txt v(outp) v(outn)\n"
                         "echo \"c1 = $&c1\"\necho \"c2 = $&c2\"\necho \"c3 = $&c3\"\necho \"ta = $&ta\"\n"
                         "echo \"hold = $&hold\"\n.endc", 1)
@@ -203,21 +211,13 @@ def plot_settling():
 
 # Tail current and residue through the worst amplify step, where the boost acts
 def plot_boost():
-    runs = bench_deck("signoff/timvra.toml", "mdac_settle", "ss_hot", "boost", ["--at", "speed=1"])
-    fast = [path for name, path in runs.items() if name in ("ss_hot", "ss_hot_speed_1", "ss_hot_speed_1.0")]
-    if len(fast) != 1:
-        fail(f"no single fast-mode mdac_settle run at ss_hot among {sorted(runs)}")
-    folder = fast[0]
-    text = open(os.path.join(folder, "run.sp")).read()
-    if ".tran 0.5n {c3+ta+610n}" not in text:
-        fail(f"{folder}/run.sp is not the mdac_settle deck this script expects")
+    folder, text = settle_run("ss_hot", "boost")
     try:
         devices = tail_bench.tail_devices(open(os.path.join(folder, "cells.spice")).read())
     except (OSError, tail_bench.NetlistError) as error:
         fail(f"no tail devices in {folder}/cells.spice: {error}")
     saves, current = tail_bench.probes(devices, "xmdac.xota")
-    text = "\n".join(line for line in text.splitlines() if not line.startswith(".meas"))
-    text = text.replace(".tran 0.5n {c3+ta+610n}", f".save {saves}\n.tran 0.5n {{c3+ta+610n}}\n.csparam c1={{c1}} "
+    text = text.replace(SETTLE_TRAN, f".save {saves}\n{SETTLE_TRAN}\n.csparam c1={{c1}} "
                         "c2={c2} ta={ta}\n.control\nrun\nset wr_singlescale\n"
                         f"let tail = {current}\nwrdata boost.txt v(outp) v(outn) tail\n"
                         "echo \"c1 = $&c1\"\necho \"c2 = $&c2\"\necho \"ta = $&ta\"\n.endc", 1)
