@@ -271,4 +271,6 @@ not built yet. Rows marked open below are in ``signoff/pending`` under keys of t
      - The model's block runs use the short step deck in place of the 600 ns settle bench at reltol 1e-5, and
        the other runs were shortened where their figures do not move (README, Run times). CI prints its wall and
        CPU time.
-     - CI wall and CPU time in the README, measured beside the landed commit's on the same machine
+     - CI wall and CPU time in the README, measured beside the landed commit's on the same machine: 3284 s and
+       22925 s on commit 7ae9bfb against 5553 s and 33882 s, 68% of the CPU, still over the aims of 55% and
+       30 minutes

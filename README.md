@@ -39,89 +39,82 @@ rows simulate its extracted netlist.
 
 ## Results
 
-Every row of the specification, from `signoff run signoff/timvra.toml` in the clean-clone CI run on commit 8fbc873
-over the four locked corners (tt; ss at 1.62 V and -20 C or 105 C; ff at 1.98 V and -20 C), both speed modes where
-the row asks for them. The figure is the worst one over the row's corners, modes and mismatch samples. Every
-transistor row simulates the OTA's extracted layout, and the other blocks as schematics with estimated wire loads.
-The model rows run the behavioural model with parameters from block simulations (extracted OTA) at the same corner
-and sample. Where a row moved by more than a tenth of its margin against the schematic, the schematic figure from
-`signoff sim --schematic` stands beside it (commit 8fbc873 for the MDAC and start-up rows, 6395f59 for the OTA's
-own rows, whose circuit has not changed since; the converter was not run on the schematic).
+Every row of the specification and every row of the project's own (marked own), from `signoff run
+signoff/timvra.toml` in two clean-clone CI runs on this machine: commit 41d05f6, the previous release, and commit
+7ae9bfb, this one. Both cover the four locked corners (tt; ss at 1.62 V and -20 C or 105 C; ff at 1.98 V and
+-20 C) and both speed modes where the row asks for them. The figure is the worst over the row's corners, modes and
+mismatch samples. Transistor rows simulate the OTA's extracted layout (redrawn as a mirror image in this release)
+and the other blocks as schematics with estimated wire loads. The model rows run the behavioural model with
+parameters from block simulations (extracted OTA) at the same corner and sample.
 
-| Row | Figure | Limit | Margin | Worst at | Source | Schematic |
-|---|---|---|---|---|---|---|
-| ota_gain | 70.14 dB | at least 66 dB | 4.14 dB | ss_hot, speed 1 | extracted OTA |  |
-| tail_boost | 3.66 | at least 3 | 0.66 | ss_cold, speed 1 | extracted OTA |  |
-| pm_quiescent | 79.1 deg | at least 55 deg | 24.1 deg | ff_cold, speed 1 | extracted OTA | 82.9 deg (ff_cold, speed 1) |
-| pm_boosted | 61.7 deg | at least 55 deg | 6.7 deg | ff_cold, speed 1 | extracted OTA | 64.6 deg (ff_cold, speed 1) |
-| pm_common_mode | 70.1 deg | at least 55 deg | 15.1 deg | tt, speed 1 | extracted OTA | 74.0 deg (tt, speed 1) |
-| startup_cm | 16.8 mV | at most 30 mV | 13.2 mV | ss_cold | extracted OTA | |
-| startup_tail | 0.62 % | at most 10 % | 9.38 % | ss_hot | extracted OTA |  |
-| mdac_settling | 0.084 % | at most 0.1 % | 0.016 % | ff_cold | extracted OTA | 0.024 % (ss_hot) |
-| mdac_psrr | 52.3 dB | at least 40 dB | 12.3 dB | ss_hot, mismatch sample 4 | extracted OTA | 57.2 dB (ss_hot, 2 samples a corner) |
-| dc_fast | 0 LSB | at most 2 LSB | 2 LSB | every corner | extracted OTA | |
-| dc_fast_typical | 0 LSB | at most 1 LSB | 1 LSB | tt | extracted OTA | |
-| dc_slow_typical | 0 LSB | at most 1 LSB | 1 LSB | tt | extracted OTA | |
-| dc_fast_mismatch | 0 LSB | at most 2 LSB | 2 LSB | tt, every mismatch sample | extracted OTA | |
-| offset (reported) | -1 to 0 LSB | within 128 LSB | 127 LSB | tt, mismatch sample 3 | extracted OTA | |
-| power_fast | 0.583 mW | at most 1.4 mW | 0.817 mW | tt | extracted OTA | |
-| power_slow | 0.171 mW | at most 0.4 mW | 0.229 mW | tt | extracted OTA | |
-| model_agreement | 0 LSB | at most 1 LSB | 1 LSB | every corner | model against extracted OTA | |
-| sndr | 49.24 dB | at least 45 dB | 4.24 dB | ss_hot | model | |
-| sndr_mismatch | 46.24 dB | at least 45 dB | 1.24 dB | tt, mismatch sample 4 | model | |
-| sndr_ripple (stretch) | 49.25 dB | at least 47 dB | 2.25 dB | ss_hot | model | |
-| logic_bench | 0 failures | 0 | 0 | | RTL in Icarus | |
-| logic_reset | 0 unknowns | 0 | 0 | | RTL in Icarus | |
-| flow_drc | 0 | 0 | 0 | | routed sequencer, stock OpenROAD flow | |
-| flow_setup_slow | 0.823 ns | at least 0 ns | 0.823 ns | ss_n40C_1v60 | routed sequencer | |
-| flow_hold_slow | 0.259 ns | at least 0 ns | 0.259 ns | ss_n40C_1v60 | routed sequencer | |
-| flow_setup_fast | 0.823 ns | at least 0 ns | 0.823 ns | ff_n40C_1v95 | routed sequencer | |
-| flow_hold_fast | 0.177 ns | at least 0 ns | 0.177 ns | ff_n40C_1v95 | routed sequencer | |
+| Row | Limit | 41d05f6 | Margin | 7ae9bfb | Margin | Worst at (7ae9bfb) | Source |
+|---|---|---|---|---|---|---|---|
+| ota_gain | at least 66 dB | 70.14 dB | 4.14 dB | 70.13 dB | 4.13 dB | ss_hot, fast mode | extracted OTA |
+| tail_boost | at least 3 | 3.66 | 0.661 | 3.66 | 0.659 | ss_cold, fast mode | extracted OTA |
+| pm_quiescent | at least 55 deg | 79.07 deg | 24.07 deg | 78.64 deg | 23.64 deg | ff_cold, fast mode | extracted OTA |
+| pm_boosted | at least 55 deg | 61.72 deg | 6.72 deg | 61.38 deg | 6.38 deg | ff_cold, fast mode | extracted OTA |
+| pm_common_mode | at least 55 deg | 70.06 deg | 15.06 deg | 70.09 deg | 15.09 deg | tt, fast mode | extracted OTA |
+| startup_cm | at most 30 mV | 16.82 mV | 13.18 mV | 17.77 mV | 12.23 mV | ss_cold | extracted OTA |
+| startup_tail | at most 10 % | 0.616 % | 9.38 % | 0.617 % | 9.38 % | ss_hot | extracted OTA |
+| mdac_settling | at most 0.1 % | 0.0838 % | 0.0162 % | 0.0268 % | 0.0732 % | ss_hot | extracted OTA |
+| mdac_psrr | at least 40 dB | 52.28 dB | 12.28 dB | 53.72 dB | 13.72 dB | ss_hot, mismatch sample 3 | extracted OTA |
+| dc_fast | at most 2 LSB | 0 LSB | 2 LSB | 0 LSB | 2 LSB | tt | extracted OTA |
+| dc_fast_typical | at most 1 LSB | 0 LSB | 1 LSB | 0 LSB | 1 LSB | tt | extracted OTA |
+| dc_slow_typical | at most 1 LSB | 0 LSB | 1 LSB | 0 LSB | 1 LSB | tt | extracted OTA |
+| dc_fast_mismatch | at most 2 LSB | 0 LSB | 2 LSB | 0 LSB | 2 LSB | tt, mismatch sample 4 | extracted OTA |
+| offset (stretch) | -128 to 128 LSB | -1 LSB | 127.0 LSB | 1 LSB | 127.0 LSB | tt, mismatch sample 2 | extracted OTA |
+| power_fast | at most 1.4 mW | 0.583 mW | 0.817 mW | 0.583 mW | 0.817 mW | tt | extracted OTA |
+| power_slow | at most 0.4 mW | 0.171 mW | 0.229 mW | 0.171 mW | 0.229 mW | tt | extracted OTA |
+| model_agreement | at most 1 LSB | 0 LSB | 1 LSB | 0 LSB | 1 LSB | tt | model against extracted OTA |
+| sndr | at least 45 dB | 49.24 dB | 4.24 dB | 49.33 dB | 4.33 dB | ss_hot | model |
+| sndr_mismatch | at least 45 dB | 46.24 dB | 1.24 dB | 49.26 dB | 4.26 dB | tt, mismatch sample 1 | model |
+| sndr_ripple (stretch) | at least 47 dB | 49.25 dB | 2.25 dB | 49.33 dB | 2.33 dB | ss_hot | model |
+| logic_bench | at most 0 | 0 | 0 | 0 | 0 | tt | RTL in Icarus |
+| logic_reset | at most 0 | 0 | 0 | 0 | 0 | tt | RTL in Icarus |
+| flow_drc | at most 0 | 0 | 0 | 0 | 0 | tt | routed sequencer |
+| flow_setup_slow | at least 0 ns | 0.823 ns | 0.823 ns | 0.823 ns | 0.823 ns | tt | routed sequencer |
+| flow_hold_slow | at least 0 ns | 0.259 ns | 0.259 ns | 0.259 ns | 0.259 ns | tt | routed sequencer |
+| flow_setup_fast | at least 0 ns | 0.823 ns | 0.823 ns | 0.823 ns | 0.823 ns | tt | routed sequencer |
+| flow_hold_fast | at least 0 ns | 0.176 ns | 0.176 ns | 0.176 ns | 0.176 ns | tt | routed sequencer |
+| speed_change (own) | at most 2 LSB | 0 LSB | 2 LSB | 0 LSB | 2 LSB | tt | extracted OTA |
+| restart_code (own) | at most 1 LSB | new row |  | 0 LSB | 1 LSB | tt, fast mode | extracted OTA |
+| model_agreement_samples (stretch) (own) | at most 1 LSB | new row |  | 1 LSB | 0 LSB | tt, mismatch sample 4 | model against extracted OTA |
+| mdac_kept (own) | at most 0.2 % | 0.153 % | 0.0474 % | 0.0778 % | 0.122 % | ss_hot | extracted OTA |
+| mdac_kept_slow (own) | at most 0.2 % | 0.114 % | 0.0864 % | 0.0715 % | 0.128 % | ss_cold, slow mode | extracted OTA |
+| cm_excursion (own) | at most 50 mV | 30.66 mV | 19.34 mV | 21.06 mV | 28.94 mV | ss_hot | extracted OTA |
+| switch_stress (own) | at least 0 V | -0.08 V | missed by 0.08 V | -0.08 V | missed by 0.08 V | ss_cold | schematic |
+| switch_stress_settled (own) | at least 0 V | 0 V | 0 V | 0 V | 0 V | ff_cold | schematic |
+| comparator_threshold (own) | at most 0.1 V | 0.08 V | 0.02 V | 0.08 V | 0.02 V | ss_cold | schematic |
+| comparator_offset (own) | at most 10 mV | 8.54 mV | 1.46 mV | 8.54 mV | 1.46 mV | tt, sigma of 8 samples | schematic |
 
 The five DC points read 8, 68, 128, 188 and 248 at every corner in fast mode and at tt in slow mode, the ideal
-codes, and the first conversion after reset is one of them. With mismatch, sample 3 reads 7, 67, 127, 187 and
-247, one code of offset and no other error, and the other three samples read the ideal codes. The model gives the same five codes as the transistors at every corner. Its SNDR is for a -0.5 dBFS sine of 1201 cycles in 4096 samples at 500 kS/s, and the ideal 8-bit
-quantiser gives 49.4 dB there. The noise in it is an estimate (the exact kT/C of Cf and of every resampling of
-Cs, and the OTA's output noise in hold from `.noise`). The supply ripple of sndr_ripple runs at 1.0404 MHz and
-not at exactly 1 MHz, because 1 MHz is twice the conversion rate and would alias to DC, where it only moves the
-offset. The slow-corner setup slack is against the output budget of that corner's non-overlap gap (3.08 ns), and
-the fast one against 1.48 ns.
+codes, and the first conversion after reset is one of them. With mismatch, samples 2 and 4 read 9, 69, 129, 189
+and 249, one code of offset and no other error, and samples 1 and 3 read the ideal codes. The model gives the same
+five codes as the transistors at every corner. At the mismatch samples its block decks draw other mismatch values
+than the converter run (ngspice draws each device's mismatch in netlist order), so model_agreement_samples is
+printed and gates nothing: it reads 1 LSB at sample 4, where the model gives the ideal codes.
 
-The project's own rows, from the same run, cover the repairs of the first landing's review:
+The model's SNDR is for a -0.5 dBFS sine of 1201 cycles in 4096 samples at 500 kS/s, and the ideal 8-bit
+quantiser gives 49.4 dB there. The model now fits a gain and an offset for each decision from two residue levels
+of the step deck (mdac_steps, one conversion in converter timing). It took a per-step offset as a gain error
+before, which is why sndr_mismatch moved from 46.24 to 49.26 dB. The noise in it is an estimate (the exact kT/C
+of Cf and of every resampling of Cs, and the OTA's output noise in hold from `.noise`). The supply ripple of
+sndr_ripple runs at 1.0404 MHz and not at exactly 1 MHz, because 1 MHz is twice the conversion rate and would alias
+to DC, where it only moves the offset. The slow-corner setup slack is against the output budget of that corner's
+non-overlap gap (3.08 ns), and the fast one against 1.48 ns.
 
-| Row | Figure | Limit | Margin | Worst at | Source | Schematic |
-|---|---|---|---|---|---|---|
-| speed_change | 0 LSB | at most 2 LSB | 2 LSB | tt and ss_cold | extracted OTA | |
-| mdac_kept | 0.153 % | at most 0.2 % | 0.047 % | ss_hot | extracted OTA | 0.145 % (ss_hot) |
-| mdac_kept_slow | 0.114 % | at most 0.2 % | 0.086 % | ss_hot | extracted OTA | 0.126 % (ss_hot) |
-| cm_excursion | 30.7 mV | at most 50 mV | 19.3 mV | ss_hot | extracted OTA | 22.8 mV (ss_hot) |
-| switch_stress | -0.080 V | at least 0 V | missed by 0.080 V, pending | ss_cold | schematic | |
-| switch_stress_settled | 0 V | at least 0 V | 0 V | every corner | schematic | |
-| comparator_threshold | 0.080 V | at most 0.1 V | 0.020 V | ss_cold | schematic | |
-| comparator_offset | 8.54 mV sigma | at most 10 mV | 1.46 mV | tt, 8 samples | schematic | |
-
-The mdac_kept figures above are those of the settling deck, gain and offset together at one residue level.
-Both rows now judge the gain of each decision fitted from two residue levels of the step deck (mdac_steps, one
-conversion in converter timing), with each decision's offset printed beside it. The new deck has been run at tt
-only (`signoff sim`, extracted OTA):
-
-| Row | Gain error | Offsets (d = +1, -1, 0) | Limit |
-|---|---|---|---|
-| mdac_kept | 0.067 % | +0.37, -0.36, -0.02 mV | at most 0.2 % |
-| mdac_kept_slow | 0.071 % | +0.42, -0.40, -0.02 mV | at most 0.2 % |
-
-The model takes the same fit, so a constant error of the kept residue stays an offset in the model (design
-notes, Behavioural model). The model's block decks draw their own mismatch at a sample's seed, not the
-converter's, so model_agreement is held at the nominal corners, and model_agreement_samples prints the same
-comparison at the four samples with both sides' Cs/Cf beside it. In the clean-clone CI run on 41d05f6 sample 3
-read 7, 67, 127, 187 and 247 on the transistors and 9, 68, 128, 188 and 248 in the model, before the offset
-term.
+mdac_kept and mdac_kept_slow judged the residue kept after one step of each decision on 41d05f6. They now judge the
+gain of each decision fitted from two residue levels, with each decision's offset printed beside it (kept_offset
+figures of mdac_steps, 0.58 to 0.70 mV over the corners and modes), so those two rows' columns measure different things. mdac_settling fell
+from 0.084% to 0.027% with the redrawn OTA (design notes, OTA layout).
 
 Every row that is not met is listed in `signoff/pending` with its best figure. switch_stress and its crossing
 row bootstrap_stress carry `out_of_reach` with the records of nine variants of the switch in `signoff/attempts/`,
-so they stay printed and pending as unmet rows that may stand at a release. The planted faults are caught:
-one_sided_boost by tail_boost, short_sampling_capacitor (both Cs 8% small) by sndr, negative_weight_shift by the
-sequencer's testbench, and crossed_input_pair by the OTA's LVS. The datasheet is `doc/datasheet.md`.
+so they stay printed and pending as unmet rows. The pending list also names two project rows that are not built
+yet, the power target and settling with mismatch, whose circuit work is described in the design notes. The planted
+faults are caught: one_sided_boost by tail_boost, short_sampling_capacitor (both Cs 8% small) by sndr,
+negative_weight_shift by the sequencer's testbench, and crossed_input_pair by the OTA's LVS. The datasheet is
+`doc/datasheet.md`.
 
 ## The drawn OTA
 
@@ -164,39 +157,42 @@ converter configuration mdac_psrr fell to 29.3 dB. The design notes keep that ca
 
 ## Crossings
 
-`signoff run signoff/crossing.toml` (clean-clone CI on commit 8fbc873, schematic) runs each block's short bench at the crossings of
-the specification's ranges: slow and cold (ss, 1.62 V, -20 C, with high and with low passives), fast and hot at
-both supplies (ff, 105 C, 1.62 V and 1.98 V), and passives against transistors (ss at 1.62 V and 105 C with low
-passives, ff at 1.98 V and -20 C with high passives).
+`signoff run signoff/crossing.toml` runs each block's short bench at the crossings of the specification's ranges:
+slow and cold (ss, 1.62 V, -20 C, with high and with low passives), fast and hot at both supplies (ff, 105 C,
+1.62 V and 1.98 V), and passives against transistors (ss at 1.62 V and 105 C with low passives, ff at 1.98 V and
+-20 C with high passives). The OTA is simulated from its extracted layout there too, and the other blocks as
+schematics. The table compares the clean-clone CI run on commit 41d05f6, where the crossings still simulated the
+OTA's schematic, with the clean-clone CI run on commit 7ae9bfb (mirror-drawn OTA, extracted).
 
-| Row | Figure | Limit | Margin | Worst at |
-|---|---|---|---|---|
-| ota_gain | 68.82 dB | at least 66 dB | 2.82 dB | ff_hot_low, speed 0 |
-| pm_quiescent | 78.8 deg | at least 55 deg | 23.8 deg | ff_hot_low, speed 1 |
-| pm_boosted | 64.5 deg | at least 55 deg | 9.5 deg | ff_hot_high, speed 0 |
-| pm_common_mode | 71.1 deg | at least 55 deg | 16.1 deg | ss_hot_rc_low, speed 1 |
-| pair_headroom | 0.492 V | at least 0.15 V | 0.342 V | ss_cold, speed 1 |
-| tgate_vcm | 837 Ohm | at most 1 kOhm | 163 Ohm | ss_cold |
-| bootstrap_stress | -0.080 V | at least 0 V | missed, pending | ss_cold |
-| bootstrap_stress_settled | 0 V | at least 0 V | 0 V | every corner |
-| comparator_threshold | 0.080 V | at most 0.1 V | 0.020 V | ss_cold |
-| comparator_decision | 1.39 ns | at most 2.2 ns | 0.81 ns | ss_cold_rc_low |
-| ladder_taps | 0.048 mV | at most 5 mV | 4.95 mV | ss_cold_rc_low |
-| ladder_resistance | 418 kOhm | at least 400 kOhm | 18 kOhm | ss_cold_rc_low |
-| bias_fast | 0.976 | 0.85 to 1.15 | 0.126 | ss_cold_rc_low |
-| bias_slow | 1.047 | 0.85 to 1.15 | 0.103 | ff_hot_high |
-| bias_fast_slow | 3.859 | 3.8 to 4.2 | 0.059 | ff_hot_high |
-| phase_gap | 1.48 ns | at least 1 ns | 0.48 ns | ff_cold_rc_high |
-| early_advance | 0.74 ns | at least 0.5 ns | 0.24 ns | ff_cold_rc_high |
-| enable_glitches | 0 | 0 | 0 | every corner |
-| enable_separation | 0.42 ns | at least 0 ns | 0.42 ns | ff_cold_rc_high |
-| mdac_settling | 0.013 % | at most 0.1 % | 0.087 % | ff_cold_rc_high |
-| mdac_cm_excursion | 23.4 mV | at most 50 mV | 26.6 mV | ss_cold_rc_low |
-| mdac_kept | 0.185 % | at most 0.2 % | 0.015 % | ff_hot_low |
+| Row | Limit | 41d05f6, schematic OTA | Margin | 7ae9bfb, extracted OTA | Margin | Worst at (7ae9bfb) |
+|---|---|---|---|---|---|---|
+| ota_gain | at least 66 dB | 68.82 dB | 2.82 dB | 68.79 dB | 2.79 dB | ff_hot_low, slow mode |
+| pm_quiescent | at least 55 deg | 78.84 deg | 23.84 deg | 75.22 deg | 20.22 deg | ff_hot_low, fast mode |
+| pm_boosted | at least 55 deg | 64.47 deg | 9.47 deg | 62.31 deg | 7.31 deg | ff_hot_high, slow mode |
+| pm_common_mode | at least 55 deg | 71.11 deg | 16.11 deg | 66.97 deg | 11.97 deg | ss_hot_rc_low, fast mode |
+| pair_headroom | at least 0.15 V | 0.492 V | 0.342 V | 0.492 V | 0.342 V | ss_cold, fast mode |
+| tgate_vcm | at most 1000 Ohm | 836.5 Ohm | 163.5 Ohm | 836.5 Ohm | 163.5 Ohm | ss_cold_rc_low |
+| bootstrap_stress | at least 0 V | -0.08 V | missed by 0.08 V | -0.08 V | missed by 0.08 V | ss_cold |
+| bootstrap_stress_settled | at least 0 V | 0 V | 0 V | 0 V | 0 V | ff_cold_rc_high |
+| comparator_threshold | at most 0.1 V | 0.08 V | 0.02 V | 0.08 V | 0.02 V | ss_cold_rc_low |
+| comparator_decision | at most 2.2 ns | 1.39 ns | 0.81 ns | 1.39 ns | 0.81 ns | ss_cold_rc_low |
+| ladder_taps | at most 5 mV | 0.0479 mV | 4.95 mV | 0.0479 mV | 4.95 mV | ss_cold_rc_low |
+| ladder_resistance | at least 400 kOhm | 417.6 kOhm | 17.62 kOhm | 417.6 kOhm | 17.62 kOhm | ss_cold_rc_low |
+| bias_fast | 0.85 to 1.15 | 0.976 | 0.126 | 0.976 | 0.126 | ss_cold_rc_low |
+| bias_slow | 0.85 to 1.15 | 1.05 | 0.103 | 1.05 | 0.103 | ff_hot_high |
+| bias_fast_slow | 3.8 to 4.2 | 3.86 | 0.0593 | 3.86 | 0.0593 | ff_hot_high |
+| phase_gap | at least 1 ns | 1.48 ns | 0.479 ns | 1.48 ns | 0.479 ns | ff_cold_rc_high |
+| early_advance | at least 0.5 ns | 0.738 ns | 0.238 ns | 0.738 ns | 0.238 ns | ff_cold_rc_high |
+| enable_glitches | at most 0 | 0 | 0 | 0 | 0 | tt |
+| enable_separation | at least 0 ns | 0.42 ns | 0.42 ns | 0.42 ns | 0.42 ns | ff_cold_rc_high |
+| mdac_settling | at most 0.1 % | 0.013 % | 0.087 % | 0.0199 % | 0.0801 % | ss_cold |
+| mdac_cm_excursion | at most 50 mV | 23.38 mV | 26.62 mV | 21.99 mV | 28.01 mV | ss_cold_rc_low |
+| mdac_kept | at most 0.2 % | 0.184 % | 0.0155 % | 0.0984 % | 0.102 % | ff_hot_low |
 
-The table above simulated every block as a schematic. The crossing configuration now gives the OTA its layout
-key, so every crossing row simulates the extracted OTA, and mdac_kept there judges the step deck's gain. It has not
-been run whole on the extracted OTA.
+mdac_kept judged the residue kept after one step of each decision on 41d05f6. It now judges the gain of each
+decision fitted from two residue levels of the step deck (mdac_steps), with the offsets printed beside it, so
+the two columns of that row measure different things. bootstrap_stress is out of reach after nine recorded
+variants (`signoff/attempts/`) and stays in the pending list.
 
 ## Start-up and speed changes
 
@@ -254,20 +250,28 @@ CI (`.ci/run`) installs what it needs, builds the netlists, the layout and the s
 ## Run times
 
 CI prints its wall time and its CPU time (user and system time of every process that it waited for, from bash's
-`times`) on its last two lines. A whole `.ci/run` on a clean clone of commit 41d05f6 with an empty HOME, alone on
-this machine, took 5553 s of wall time and 33882 s of CPU (561 min 19 s user, 3 min 22 s system). CPU time
-differs by more than two times between machines, so the split below and every saving are ratios on this
-machine. Each figure is the run's own time with eight runs at once on eight cores (ngspice's elapsed time, or
-the CPU time that the converter and model benches print). Builds, tests and the OTA's own configuration are the
-remainder.
+`times`) on its last two lines. Both runs below are whole `.ci/run`s on clean clones with an empty HOME, each alone
+on this eight-core machine. CPU time differs by more than two times between machines, so only the ratio of the two
+is a measure of the cuts.
 
-| Part of the landed CI (41d05f6) | Runs | CPU (s) |
+| Commit | Wall time | CPU time (user + system) | CPU against 41d05f6 |
+|---|---|---|---|
+| 41d05f6, previous release | 5553 s (92 min 33 s) | 33882 s (561 min 19 s + 3 min 22 s) | 100% |
+| 7ae9bfb, this release | 3284 s (54 min 44 s) | 22925 s (379 min 14 s + 2 min 51 s) | 68% |
+
+This release still misses both aims: at most 55% of the previous release's CPU, and at most 30 minutes on eight
+cores. A two-core machine would need at least 191 minutes at the same CPU, against the 120-minute limit.
+
+The previous release's CPU went mostly into a settling deck at reltol 1e-5, which ran 20 times inside the model's
+block runs (8 fast converter runs, 8 model runs, 4 fault replays), and into mdac_settle in both modes:
+
+| Part of the 41d05f6 run | Runs | CPU (s) |
 |---|---|---|
-| converter, fast mode, with the model's block runs for model_agreement | 4 corners + 4 samples | 8785 (block runs 3578, of which the settling deck about 420 a run) |
-| model | 4 corners + 4 samples | 5207 (the settling deck about 420 a run) |
+| converter, fast mode, with the model's block runs for model_agreement | 4 corners + 4 samples | 8785 (block runs 3578) |
+| model | 4 corners + 4 samples | 5207 |
 | mdac_settle, fast and slow mode | 4 corners x 2 modes | 4523 (slow mode 2825) |
 | crossing configuration | 7 corners | 4004 (mdac_settle 1926) |
-| planted faults (the model at 4 corners for short_sampling_capacitor, tail_boost for one_sided_boost) | | 2863 |
+| planted faults | | 2863 |
 | mdac_psrr | 4 corners x 6 samples | 2029 |
 | startup | 4 corners | 1761 |
 | converter_slow | tt | 1530 |
@@ -275,79 +279,23 @@ remainder.
 | bootstrap_switch, comparator, tail_boost, ota_gain, ota_loop, flow, logic | | 1617 |
 | builds, tests and the OTA's own configuration | | 214 |
 
-The settling deck at reltol 1e-5 took about 420 s of each fast converter run's 450 s of block runs and of each
-model run's 650 s, and it ran 20 times (8 converter runs, 8 model runs and 4 fault runs). The model now takes its stage from the
-step deck, and the MDAC decks were retimed. Single runs at tt with `signoff sim` (extracted OTA, two ngspice runs
-at once on this machine, which other work shared) gave these CPU times:
+The cuts, each checked before and after on the same deck with its figures unchanged to well within its row's
+margin (design notes, Bench time steps and Behavioural model):
 
-| Deck, tt | Before (s) | After (s) |
-|---|---|---|
-| model's stage deck, fast mode | settling deck at reltol 1e-5: 420 to 457 in the CI run | mdac_steps at reltol 1e-4: 150 and 166 (225 at reltol 1e-5) |
-| mdac_kept_slow's deck | mdac_settle, slow mode: 749 in the CI run | mdac_steps, slow mode, 2 ns largest step: 165 (412 with 0.5 ns) |
-| mdac_settle, fast mode | 457 in the CI run (reltol 1e-5) | 302 (reltol 1e-4) |
-| model's block runs in the fast converter run (model_agreement 0 LSB) | 448 in the CI run | 211 (the converter itself 677 against 649) |
-| converter_slow | 1513 in the CI run (0.5 ns largest step) | 677 (2 ns largest step, a 250th of the phase as in fast mode), with the same five codes and 0.171302 mW against 0.171301 mW |
-| model bench | 629 in the CI run | 238 (of which the step deck 137), SNDR 49.32 dB against 49.26 dB |
+| Change | CPU of one run at tt, before and after (s) |
+|---|---|
+| the model's stage from the step deck (mdac_steps, reltol 1e-4) in place of the 600 ns settle bench at reltol 1e-5, in the fast converter, model and fault runs | about 420 to 150 |
+| the kept-residue rows on mdac_steps, so mdac_settle runs in fast mode only, at reltol 1e-4, and stops 10 ns after its last reading | 457 to 276, and the slow-mode run (749) gone |
+| converter_slow at a 2 ns largest step | 1513 to 677 |
+| fast and speed-change converter runs at a 1 ns largest step | 677 to 560 |
+| the fast converter's block runs leave out the noise deck, which model_agreement does not use | 448 to 211 for all block runs |
+| startup at a 5 ns print step | 547 to 266 |
+| mdac_psrr at a 2 ns print step | 103 to 70 |
 
-The fast converter runs also leave out the noise deck, which model_agreement does not use. The crossing
-configuration now simulates the extracted OTA. Its mdac_settle at tt took 298 s in the CI run (schematic, reltol
-1e-5), 182 s on the schematic at reltol 1e-4 and 302 s on the extracted OTA at reltol 1e-4, so the extraction
-costs 1.66 times on that deck and the tolerance wins it back. The crossing configuration also runs mdac_steps at
-its seven corners for mdac_kept. Scaled by these ratios, the parts of CI come to:
-
-| Part | Landed CI (s) | Estimate (s) |
-|---|---|---|
-| converter, fast mode, 8 runs | 8785 | 6890 |
-| model, 8 runs | 5207 | 1970 |
-| mdac_settle, now fast mode only | 4523 | 1120 |
-| mdac_steps, fast and slow mode | | 1260 |
-| crossing configuration, extracted OTA | 4004 | 5350 |
-| planted faults | 2863 | 1290 |
-| converter_slow | 1530 | 690 |
-| mdac_psrr, startup, converter_speed, other benches, builds | 6971 | 6971 |
-| total | 33882 | 25540 (75%) |
-
-This is an estimate from single runs at tt, and the whole CI has not been run on this branch.
-
-A second round changed time steps and run lengths only, with every row, corner and sample kept. Each deck was run
-before and after on the same netlist (extracted OTA), with `signoff sim` or with ngspice on signoff's own deck and
-.spiceinit, two ngspice runs at once on this machine while other work shared it. The CPU times are ngspice's own.
-At ss_cold and ff_cold the converter's "before" is the CI run on 41d05f6, which ran eight at once, so only its
-figures are compared there.
-
-| Change | Deck, corner | Before | After | CPU before (s) | CPU after (s) |
-|---|---|---|---|---|---|
-| largest step of the fast and speed-change converter, 0.5 ns to 1 ns | converter, tt | codes 8, 68, 128, 188, 248, 0.582619 mW | same codes, 0.582621 mW | 677 | 560 |
-| | converter, ss_cold | same codes, 0.507452 mW | same codes, 0.507452 mW | (686 in CI) | 621 |
-| | converter, ff_cold | same codes, 0.643272 mW | same codes, 0.643277 mW | (617 in CI) | 553 |
-| | converter_speed, tt | codes 188, 68, 188, 0 LSB | the same | (674 in CI) | 467 |
-| mdac_psrr print step, 1 ns to 2 ns | tt sample 2 | 55.1914 dB | 55.1900 dB | 103 | 70 |
-| | tt sample 1 | 60.2723 dB | 60.2711 dB | 92 | 66 |
-| | ss_hot sample 4 | 52.2829 dB | 52.2825 dB | 70 | 73 |
-| startup print step, 1 ns to 5 ns | tt | 12.796 mV, 0.01758% | 12.489 mV, 0.01719% | 547 | 266 |
-| | ss_cold | 16.821 mV, 0.00138% (CI run) | 16.721 mV, 0.00138% | not run | 256 |
-| | ss_hot | 11.817 mV, 0.61596% (CI run) | 11.812 mV, 0.61653% | not run | 261 |
-| mdac_settle stops 10 ns after its last reading | tt | 0.0774%, 21.76 mV | 0.0774%, 21.76 mV | 302 | 276 |
-
-A 5 ns print step in mdac_psrr read 53.92 dB at tt sample 2, 1.27 dB below the 1 ns figure, so that deck takes
-2 ns. Its runs disagree on the saving (28% and 32% at tt, none at ss_hot), and the estimate below takes their sum.
-The slow converter keeps its 2 ns step. Scaled by these ratios, the first estimate becomes:
-
-| Part | First estimate (s) | Now (s) | Scaled by |
-|---|---|---|---|
-| converter, fast mode, 8 runs | 6890 | 5990 | 560/677 on the transistor run, block runs unchanged |
-| converter_speed, 2 runs | 1350 | 1120 | 560/677, as in fast mode |
-| mdac_psrr, 24 runs | 2029 | 1600 | 209/265 |
-| startup, 4 runs | 1761 | 860 | 266/547 |
-| mdac_settle, 4 runs, and the crossing's, 7 runs | 3230 | 3080 | simulated time, 5.49 us against 5.75 us |
-| everything else | 10280 | 10280 | |
-| total | 25540 | 22930 (68%) | |
-
-The restart bench (about 1380 s at tt and ss_cold with the 1 ns step) and the mdac_settling row at 8 mismatch
-samples (about 2300 s) will bring this to about 26600 s, 79% of the landed CI, against the aim of 18600 s. CI then
-needs at least 55 minutes on eight cores. Not changed in this round: the warm-up of mdac_settle and the run
-length of startup, which were not checked, and the planted faults. short_sampling_capacitor stays on the SNDR
-row, which its patch names, so its four model runs stay.
+Two additions cost time: the crossing configuration now simulates the extracted OTA (1.66 times the schematic's
+CPU on the settle deck) and runs mdac_steps at its seven corners, and the restart bench adds four converter runs
+of one conversion (about 220 s fast and 490 s slow at tt). What is left is mostly the converter's own transistor
+runs, the crossing configuration, mdac_psrr and startup.
 
 ## Runs outside CI
 

@@ -80,62 +80,68 @@ signoff/timvra.toml`, which gives the worst figure and where it occurred.
 
 ### Converter
 
-From `signoff run signoff/timvra.toml` in the clean-clone CI run on commit 8fbc873 at the four corners, the OTA extracted and the other
-blocks as schematics. The model rows run the behavioural model with parameters from block simulations at the same
-corner and mismatch sample.
+From `signoff run signoff/timvra.toml` in the clean-clone CI run on commit 7ae9bfb at the four corners, the OTA
+extracted and the other blocks as schematics. The model rows run the behavioural model with parameters from block
+simulations at the same corner and mismatch sample. Rows marked own are the project's.
 
 | Row | Figure | Limit | Margin | Worst at | Source |
 |---|---|---|---|---|---|
-| ota_gain | 70.14 dB | at least 66 dB | 4.14 dB | ss_hot, fast mode | extracted OTA |
-| tail_boost | 3.66 | at least 3 | 0.66 | ss_cold, fast mode | extracted OTA |
-| pm_quiescent | 79.1 deg | at least 55 deg | 24.1 deg | ff_cold, fast mode | extracted OTA |
-| pm_boosted | 61.7 deg | at least 55 deg | 6.7 deg | ff_cold, fast mode | extracted OTA |
-| pm_common_mode | 70.1 deg | at least 55 deg | 15.1 deg | tt, fast mode | extracted OTA |
-| startup_cm | 16.8 mV | at most 30 mV | 13.2 mV | ss_cold | extracted OTA |
-| startup_tail | 0.62 % | at most 10 % | 9.38 % | ss_hot | extracted OTA |
-| mdac_settling | 0.084 % | at most 0.1 % | 0.016 % | ff_cold | extracted OTA |
-| mdac_psrr | 52.3 dB | at least 40 dB | 12.3 dB | ss_hot, mismatch sample 4 | extracted OTA |
-| dc_fast | 0 LSB | at most 2 LSB | 2 LSB | every corner | extracted OTA |
+| ota_gain | 70.13 dB | at least 66 dB | 4.13 dB | ss_hot, fast mode | extracted OTA |
+| tail_boost | 3.66 | at least 3 | 0.659 | ss_cold, fast mode | extracted OTA |
+| pm_quiescent | 78.64 deg | at least 55 deg | 23.64 deg | ff_cold, fast mode | extracted OTA |
+| pm_boosted | 61.38 deg | at least 55 deg | 6.38 deg | ff_cold, fast mode | extracted OTA |
+| pm_common_mode | 70.09 deg | at least 55 deg | 15.09 deg | tt, fast mode | extracted OTA |
+| startup_cm | 17.77 mV | at most 30 mV | 12.23 mV | ss_cold | extracted OTA |
+| startup_tail | 0.617 % | at most 10 % | 9.38 % | ss_hot | extracted OTA |
+| mdac_settling | 0.0268 % | at most 0.1 % | 0.0732 % | ss_hot | extracted OTA |
+| mdac_psrr | 53.72 dB | at least 40 dB | 13.72 dB | ss_hot, mismatch sample 3 | extracted OTA |
+| dc_fast | 0 LSB | at most 2 LSB | 2 LSB | tt | extracted OTA |
 | dc_fast_typical | 0 LSB | at most 1 LSB | 1 LSB | tt | extracted OTA |
 | dc_slow_typical | 0 LSB | at most 1 LSB | 1 LSB | tt | extracted OTA |
-| dc_fast_mismatch | 0 LSB | at most 2 LSB | 2 LSB | tt, every mismatch sample | extracted OTA |
-| offset (reported) | -1 to 0 LSB | within 128 LSB | 127 LSB | tt, mismatch sample 3 | extracted OTA |
+| dc_fast_mismatch | 0 LSB | at most 2 LSB | 2 LSB | tt, mismatch sample 4 | extracted OTA |
+| offset (stretch) | 1 LSB | -128 to 128 LSB | 127.0 LSB | tt, mismatch sample 2 | extracted OTA |
 | power_fast | 0.583 mW | at most 1.4 mW | 0.817 mW | tt | extracted OTA |
 | power_slow | 0.171 mW | at most 0.4 mW | 0.229 mW | tt | extracted OTA |
-| model_agreement | 0 LSB | at most 1 LSB | 1 LSB | every corner | model against extracted OTA |
-| sndr | 49.24 dB | at least 45 dB | 4.24 dB | ss_hot | model |
-| sndr_mismatch | 46.24 dB | at least 45 dB | 1.24 dB | tt, mismatch sample 4 | model |
-| sndr_ripple (stretch) | 49.25 dB | at least 47 dB | 2.25 dB | ss_hot | model |
-| logic_bench | 0 failures | 0 | 0 | | RTL in Icarus |
-| logic_reset | 0 unknowns | 0 | 0 | | RTL in Icarus |
-| flow_drc | 0 violations | 0 violations | 0 | | routed sequencer |
-| flow_setup_slow | 0.823 ns | at least 0 ns | 0.823 ns | ss_n40C_1v60 | routed sequencer |
-| flow_hold_slow | 0.259 ns | at least 0 ns | 0.259 ns | ss_n40C_1v60 | routed sequencer |
-| flow_setup_fast | 0.823 ns | at least 0 ns | 0.823 ns | ff_n40C_1v95 | routed sequencer |
-| flow_hold_fast | 0.177 ns | at least 0 ns | 0.177 ns | ff_n40C_1v95 | routed sequencer |
-| speed_change | 0 LSB | at most 2 LSB | 2 LSB | tt and ss_cold | extracted OTA |
-| mdac_kept | 0.153 % | at most 0.2 % | 0.047 % | ss_hot | extracted OTA |
-| mdac_kept_slow | 0.114 % | at most 0.2 % | 0.086 % | ss_hot | extracted OTA |
-| cm_excursion | 30.7 mV | at most 50 mV | 19.3 mV | ss_hot | extracted OTA |
-| switch_stress | -0.080 V | at least 0 V | missed by 0.080 V | ss_cold | schematic |
-| switch_stress_settled | 0 V | at least 0 V | 0 V | every corner | schematic |
-| comparator_threshold | 0.080 V | at most 0.1 V | 0.020 V | ss_cold | schematic |
-| comparator_offset | 8.54 mV sigma | at most 10 mV | 1.46 mV | tt, 8 samples | schematic |
+| model_agreement | 0 LSB | at most 1 LSB | 1 LSB | tt | model against extracted OTA |
+| sndr | 49.33 dB | at least 45 dB | 4.33 dB | ss_hot | model |
+| sndr_mismatch | 49.26 dB | at least 45 dB | 4.26 dB | tt, mismatch sample 1 | model |
+| sndr_ripple (stretch) | 49.33 dB | at least 47 dB | 2.33 dB | ss_hot | model |
+| logic_bench | 0 | at most 0 | 0 | tt | RTL in Icarus |
+| logic_reset | 0 | at most 0 | 0 | tt | RTL in Icarus |
+| flow_drc | 0 | at most 0 | 0 | tt | routed sequencer |
+| flow_setup_slow | 0.823 ns | at least 0 ns | 0.823 ns | tt | routed sequencer |
+| flow_hold_slow | 0.259 ns | at least 0 ns | 0.259 ns | tt | routed sequencer |
+| flow_setup_fast | 0.823 ns | at least 0 ns | 0.823 ns | tt | routed sequencer |
+| flow_hold_fast | 0.176 ns | at least 0 ns | 0.176 ns | tt | routed sequencer |
+| speed_change (own) | 0 LSB | at most 2 LSB | 2 LSB | tt | extracted OTA |
+| restart_code (own) | 0 LSB | at most 1 LSB | 1 LSB | tt, fast mode | extracted OTA |
+| model_agreement_samples (stretch) (own) | 1 LSB | at most 1 LSB | 0 LSB | tt, mismatch sample 4 | model against extracted OTA |
+| mdac_kept (own) | 0.0778 % | at most 0.2 % | 0.122 % | ss_hot | extracted OTA |
+| mdac_kept_slow (own) | 0.0715 % | at most 0.2 % | 0.128 % | ss_cold, slow mode | extracted OTA |
+| cm_excursion (own) | 21.06 mV | at most 50 mV | 28.94 mV | ss_hot | extracted OTA |
+| switch_stress (own) | -0.08 V | at least 0 V | missed by 0.08 V | ss_cold | schematic |
+| switch_stress_settled (own) | 0 V | at least 0 V | 0 V | ff_cold | schematic |
+| comparator_threshold (own) | 0.08 V | at most 0.1 V | 0.02 V | ss_cold | schematic |
+| comparator_offset (own) | 8.54 mV | at most 10 mV | 1.46 mV | tt, sigma of 8 samples | schematic |
 
-The rows from speed_change down are the project's own. The five DC points read 8, 68, 128, 188 and 248 at every
-corner in fast mode and at tt in slow mode, which are the ideal codes, and the model gives the same codes. The
-SNDR is that of a -0.5 dBFS sine of 1201 cycles in 4096 samples at 500 kS/s, where an ideal 8-bit quantiser gives
+The five DC points read 8, 68, 128, 188 and 248 at every corner in fast mode and at tt in slow mode, which are the
+ideal codes, and the model gives the same codes. Mismatch samples 2 and 4 read one code high throughout. The SNDR
+is that of a -0.5 dBFS sine of 1201 cycles in 4096 samples at 500 kS/s, where an ideal 8-bit quantiser gives
 49.4 dB. Its noise is an estimate that holds the exact kT/C of Cf and of every resampling of Cs and the OTA's
 output noise in hold. The ripple of sndr_ripple (50 mV) runs at 1.0404 MHz, because a ripple at exactly 1 MHz is
-twice the conversion rate and aliases to DC. One row is not met and stays open on the pending list: at its
-enable edges the bootstrapped switch still sees up to 80 mV above the supply for under 100 ps, the Miller step of
-the inverters that drive its gates.
+twice the conversion rate and aliases to DC. mdac_kept and mdac_kept_slow are the gain error of each decision's
+kept residue, fitted from two residue levels, and the offsets of 0.58 to 0.70 mV printed beside them enter the
+model as offsets. restart_code is the first code after reset from a bad state (outputs at opposite rails, boost
+and common-mode feedback nodes charged). One row is not met and stays open on the pending list, out of reach after
+nine recorded variants: at its enable edges the bootstrapped switch still sees up to 80 mV above the supply for
+under 100 ps, the Miller step of the inverters that drive its gates.
 
 ### Drawn OTA
 
-From `signoff run signoff/ota.toml` on commit c8c1425, extracted layout, the bench current (20 uA fast, 5 uA slow)
-into ib in place of the bias mirror. DRC (KLayout and Magic) has no violation, and LVS (Magic and netgen) matches
-96 devices and 16 ports. The cell is 28579 um2 with 1449 fF of extracted wiring capacitance.
+From `signoff run signoff/ota.toml` in the clean-clone CI run on commit 7ae9bfb, extracted layout, the bench
+current (20 uA fast, 5 uA slow) into ib in place of the bias mirror. DRC (KLayout and Magic) has no violation, and
+LVS (Magic and netgen) matches 96 devices and 16 ports. The cell is 29666 um2 with 1725 fF of extracted wiring
+capacitance, drawn as a mirror image about its axis.
 
 | Row | Figure | Limit | Margin | Worst at | Source |
 |---|---|---|---|---|---|
@@ -143,34 +149,36 @@ into ib in place of the bias mirror. DRC (KLayout and Magic) has no violation, a
 
 ### Crossings
 
-From `signoff run signoff/crossing.toml` in the clean-clone CI run on commit 8fbc873, every block as a schematic, at the crossings of the
-ranges: slow and cold with high and with low passives, fast and hot at both supplies, and passives against
-transistors.
+From `signoff run signoff/crossing.toml` in the clean-clone CI run on commit 7ae9bfb, the OTA extracted and the other
+blocks as schematics, at the crossings of the ranges: slow and cold with high and with low passives, fast and hot
+at both supplies, and passives against transistors.
 
 | Row | Figure | Limit | Margin | Worst at | Source |
 |---|---|---|---|---|---|
-| ota_gain | 68.82 dB | at least 66 dB | 2.82 dB | ff_hot_low, slow mode | schematic |
-| pm_quiescent | 78.8 deg | at least 55 deg | 23.8 deg | ff_hot_low, fast mode | schematic |
-| pm_boosted | 64.5 deg | at least 55 deg | 9.5 deg | ff_hot_high, slow mode | schematic |
-| pm_common_mode | 71.1 deg | at least 55 deg | 16.1 deg | ss_hot_rc_low, fast mode | schematic |
-| pair_headroom | 0.492 V | at least 0.15 V | 0.342 V | ss_cold, fast mode | schematic |
-| tgate_vcm | 837 Ohm | at most 1 kOhm | 163 Ohm | ss_cold | schematic |
-| bootstrap_stress | -0.080 V | at least 0 V | missed by 0.080 V | ss_cold | schematic |
-| bootstrap_stress_settled | 0 V | at least 0 V | 0 V | every corner | schematic |
-| comparator_threshold | 0.080 V | at most 0.1 V | 0.020 V | ss_cold | schematic |
-| comparator_decision | 1.39 ns | at most 2.2 ns | 0.81 ns | ss_cold_rc_low | schematic |
-| ladder_taps | 0.048 mV | at most 5 mV | 4.95 mV | ss_cold_rc_low | schematic |
-| ladder_resistance | 418 kOhm | at least 400 kOhm | 18 kOhm | ss_cold_rc_low | schematic |
-| bias_fast | 0.976 | 0.85 to 1.15 | 0.126 | ss_cold_rc_low | schematic |
-| bias_slow | 1.047 | 0.85 to 1.15 | 0.103 | ff_hot_high | schematic |
-| bias_fast_slow | 3.859 | 3.8 to 4.2 | 0.059 | ff_hot_high | schematic |
-| phase_gap | 1.48 ns | at least 1 ns | 0.48 ns | ff_cold_rc_high | schematic |
-| early_advance | 0.74 ns | at least 0.5 ns | 0.24 ns | ff_cold_rc_high | schematic |
-| enable_glitches | 0 | 0 | 0 | every corner | schematic |
-| enable_separation | 0.42 ns | at least 0 ns | 0.42 ns | ff_cold_rc_high | schematic |
-| mdac_settling | 0.013 % | at most 0.1 % | 0.087 % | ff_cold_rc_high | schematic |
-| mdac_cm_excursion | 23.4 mV | at most 50 mV | 26.6 mV | ss_cold_rc_low | schematic |
-| mdac_kept | 0.185 % | at most 0.2 % | 0.015 % | ff_hot_low | schematic |
+| ota_gain | 68.79 dB | at least 66 dB | 2.79 dB | ff_hot_low, slow mode | extracted OTA, other blocks schematic |
+| pm_quiescent | 75.22 deg | at least 55 deg | 20.22 deg | ff_hot_low, fast mode | extracted OTA, other blocks schematic |
+| pm_boosted | 62.31 deg | at least 55 deg | 7.31 deg | ff_hot_high, slow mode | extracted OTA, other blocks schematic |
+| pm_common_mode | 66.97 deg | at least 55 deg | 11.97 deg | ss_hot_rc_low, fast mode | extracted OTA, other blocks schematic |
+| pair_headroom | 0.492 V | at least 0.15 V | 0.342 V | ss_cold, fast mode | extracted OTA, other blocks schematic |
+| tgate_vcm | 836.5 Ohm | at most 1000 Ohm | 163.5 Ohm | ss_cold_rc_low | extracted OTA, other blocks schematic |
+| bootstrap_stress | -0.08 V | at least 0 V | missed by 0.08 V | ss_cold | extracted OTA, other blocks schematic |
+| bootstrap_stress_settled | 0 V | at least 0 V | 0 V | ff_cold_rc_high | extracted OTA, other blocks schematic |
+| comparator_threshold | 0.08 V | at most 0.1 V | 0.02 V | ss_cold_rc_low | extracted OTA, other blocks schematic |
+| comparator_decision | 1.39 ns | at most 2.2 ns | 0.81 ns | ss_cold_rc_low | extracted OTA, other blocks schematic |
+| ladder_taps | 0.0479 mV | at most 5 mV | 4.95 mV | ss_cold_rc_low | extracted OTA, other blocks schematic |
+| ladder_resistance | 417.6 kOhm | at least 400 kOhm | 17.62 kOhm | ss_cold_rc_low | extracted OTA, other blocks schematic |
+| bias_fast | 0.976 | 0.85 to 1.15 | 0.126 | ss_cold_rc_low | extracted OTA, other blocks schematic |
+| bias_slow | 1.05 | 0.85 to 1.15 | 0.103 | ff_hot_high | extracted OTA, other blocks schematic |
+| bias_fast_slow | 3.86 | 3.8 to 4.2 | 0.0593 | ff_hot_high | extracted OTA, other blocks schematic |
+| phase_gap | 1.48 ns | at least 1 ns | 0.479 ns | ff_cold_rc_high | extracted OTA, other blocks schematic |
+| early_advance | 0.738 ns | at least 0.5 ns | 0.238 ns | ff_cold_rc_high | extracted OTA, other blocks schematic |
+| enable_glitches | 0 | at most 0 | 0 | tt | extracted OTA, other blocks schematic |
+| enable_separation | 0.42 ns | at least 0 ns | 0.42 ns | ff_cold_rc_high | extracted OTA, other blocks schematic |
+| mdac_settling | 0.0199 % | at most 0.1 % | 0.0801 % | ss_cold | extracted OTA, other blocks schematic |
+| mdac_cm_excursion | 21.99 mV | at most 50 mV | 28.01 mV | ss_cold_rc_low | extracted OTA, other blocks schematic |
+| mdac_kept | 0.0984 % | at most 0.2 % | 0.102 % | ff_hot_low | extracted OTA, other blocks schematic |
+
+bootstrap_stress is the crossing copy of switch_stress and stays open for the same reason.
 
 ## Plots
 
@@ -192,8 +200,17 @@ whose feedback factor of 0.43 to 0.75 puts the crossover lower.
 ![MDAC settling in one amplify phase](mdac_settling.png)
 
 The mdac_settle deck of `signoff sim signoff/timvra.toml mdac_settle --corner tt --at speed=1`, fast mode,
-extracted OTA, with the real sub-ADC. The amplify phase is held for 625 ns so that the residue has a final value,
+extracted OTA (the mirror-drawn layout of this release), with the real sub-ADC. The amplify phase is held for 625 ns so that the residue has a final value,
 and the error is taken against the value at 600 ns, as the mdac_settling row does at 80 ns.
+
+### Adaptive bias in an amplify step
+
+![First-stage tail current and residue through the worst amplify step at ss_hot](boost.png)
+
+The mdac_settle deck of `signoff sim signoff/timvra.toml mdac_settle --corner ss_hot --at speed=1`, fast mode,
+extracted OTA, rerun with the tail devices' currents saved, through the worse of its two reference steps. The
+boost lifts the tail by under a tenth of its quiescent current in this step and decays over more than 150 ns, so
+the quiescent bias, not the boost, does the slewing in this release.
 
 ### Power
 
@@ -201,15 +218,15 @@ and the error is taken against the value at 600 ns, as the mdac_settling row doe
 
 The OTA's bars are the supply current of the ota_gain deck at its operating point at tt, which includes the current
 into ib. The converter's bars are the power_fast and power_slow rows of `signoff run signoff/timvra.toml` in the
-clean-clone CI run on commit 8fbc873 (0.583 mW and 0.171 mW), drawn with `TIMVRA_VALUES` pointing at that run's
+clean-clone CI run on commit 8fbc873 (0.583 mW and 0.171 mW, the same to three digits in the run on 7ae9bfb), drawn with `TIMVRA_VALUES` pointing at that run's
 `spec/values.csv`.
 
 ### OTA layout
 
 ![OTA layout](ota_layout.png)
 
-Drawn by `layout/ota_png.py` from `build/layout/ota.gds`. The input pair is common-centroid with dummies, and so is
-the tail with the boost devices that join it.
+Drawn by `layout/ota_png.py` from `build/layout/ota.gds`. The block is a mirror image about its vertical axis. The
+input pair is common-centroid with dummies, and so is the tail with the boost devices that join it.
 
 ### OTA schematic
 
