@@ -301,11 +301,11 @@ runs, the crossing configuration, mdac_psrr and startup.
 
 `make runs` repeats the runs that the design review asks for outside CI, each logged in `build/runs/`:
 
-| Target | What it runs | Result (schematic) |
+| Target | What it runs | Result |
 |---|---|---|
-| `make drivers-corners` | switch-driver timing against the phase generator at tt, ss_cold and ff_cold | smallest non-overlap gap 2.11, 3.07 and 1.48 ns, no glitch on any enable, with the routed clock-to-output in the d_cosim wrapper |
-| `make input-cm` | OTA benches at ss_cold with the input common mode at 0.85 V and 0.95 V | gain at least 70.44 dB, tail_boost at least 3.03, pm_boosted at least 69.5 deg (first landing, not repeated since the preset and the load-boost cascode) |
-| `make crossing` | every block's short bench at every corner of the crossing configuration | as the crossing table above |
+| `make drivers-corners` | switch-driver timing against the phase generator at tt, ss_cold and ff_cold | schematic: smallest non-overlap gap 2.11, 3.07 and 1.48 ns, no glitch on any enable, with the routed clock-to-output in the d_cosim wrapper |
+| `make input-cm` | OTA benches at ss_cold with the input common mode at 0.85 V and 0.95 V | schematic: gain at least 70.44 dB, tail_boost at least 3.03, pm_boosted at least 69.5 deg (first landing, not repeated since the preset and the load-boost cascode) |
+| `make crossing` | every block's short bench at every corner of the crossing configuration | as the crossing table above, OTA extracted |
 
 ## Layout of the repository
 
@@ -316,7 +316,7 @@ runs, the crossing configuration, mdac_psrr and startup.
 | `layout/` | the OTA's Magic script and the script that draws its picture |
 | `rtl/` | the sequencer and its self-checking Icarus bench |
 | `benches/` | ngspice decks, one for each row, and the switch-driver timing run |
-| `timvra/` | measurement code, the whole-converter bench and the tail-current bench |
+| `timvra/` | measurement code, the model and its block runs, the whole-converter bench, the restart bench and the tail-current bench |
 | `tests/` | pytest tests of the measurement code, their inputs in `tests/cases/`, and the planted faults' patches in `tests/faults/` |
-| `signoff/` | the configurations, the locked limits and the pending list |
+| `signoff/` | the configurations, the locked limits, the pending list and the records of the attempts on the out-of-reach rows (`attempts/`) |
 | `doc/` | datasheet, design review, design notes, the plot script and its plots, and the OTA's layout and schematic pictures |
