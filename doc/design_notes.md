@@ -459,3 +459,12 @@ tail is read 15 us after the ramp.
 phases, 264 ns past its last reading. It now stops 10 ns after that reading, and at tt it read 0.0774365% and
 21.7563 mV against 0.0774% and 21.76 mV before, in 276 s of CPU against 302 s. The crossing configuration runs the
 same deck.
+
+## Datasheet plots
+
+**Plot rerun aborted at ss_hot.** The boost plot reruns the mdac_settle deck of a `signoff sim` run at ss_hot with
+the tail currents saved. Run by ngspice directly, it stopped before the transient with a BSIM4 parameter-check
+error on a kit hvt pfet of the switch drivers (Dsub and Pclm negative at ss and 105 C), while the same deck run by
+signoff passed. Signoff starts ngspice with a start-up file that sets `ng_nomodcheck`, among others. The plot
+script now points SPICE_USERINIT_DIR at the start-up file that signoff wrote for that run, so the rerun sees the
+same settings as the run it copies.
