@@ -221,8 +221,9 @@ not built yet. Rows marked open below are in ``signoff/pending`` under keys of t
        and the 1.07 fF from each boost node into the opposite summing node that a first mirror drawing had
        (0.212% at tt when added to the schematic alone) is gone.
      - mdac_settling row at every corner on the drawn OTA (0.0018% at tt and 0.0057% at ff_cold extracted,
-       against 0.0775% and 0.084% before); mdac_settling_mismatch in the pending list, until the row with four
-       samples at tt and ff_cold runs on the drawn OTA
+       against 0.0775% and 0.084% before); with four mismatch samples at tt the mirror-drawn OTA reads 0.054,
+       0.198, 0.042 and 0.021% (``signoff sim --samples 4``), so mdac_settling_mismatch stays in the pending
+       list until the circuit's repair is drawn
    * - R19
      - medium
      - The model took a per-step offset as a gain error for each decision (48.89 dB against 49.38 dB).

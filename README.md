@@ -106,7 +106,10 @@ non-overlap gap (3.08 ns), and the fast one against 1.48 ns.
 mdac_kept and mdac_kept_slow judged the residue kept after one step of each decision on 41d05f6. They now judge the
 gain of each decision fitted from two residue levels, with each decision's offset printed beside it (kept_offset
 figures of mdac_steps, 0.58 to 0.70 mV over the corners and modes), so those two rows' columns measure different things. mdac_settling fell
-from 0.084% to 0.027% with the redrawn OTA (design notes, OTA layout).
+from 0.084% to 0.027% with the redrawn OTA (design notes, OTA layout). With four mismatch samples at tt the
+redrawn OTA still reads 0.054, 0.198, 0.042 and 0.021% (`signoff sim signoff/timvra.toml mdac_settle --corner tt
+--samples 4` on commit 8e5085e), because the circuit's own slow component under mismatch (R18) is not repaired in
+this release.
 
 Every row that is not met is listed in `signoff/pending` with its best figure. switch_stress and its crossing
 row bootstrap_stress carry `out_of_reach` with the records of nine variants of the switch in `signoff/attempts/`,
